@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SHELL   := /bin/bash
 
-.PHONY: test pytest signoff sim review nodesets plots clean
+.PHONY: test pytest signoff sim review nodesets plots layout clean
 
 # README's test command: measurement tests, then the whole sign-off run
 test: pytest signoff
@@ -15,7 +15,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # SIGNOFF OPEN passes, SIGNOFF FAIL or ERROR fails
-signoff:
+signoff: layout
 	mkdir -p build
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
@@ -35,6 +35,17 @@ nodesets:
 # datasheet curves from the last sign-off run
 plots:
 	$(PYTHON) tools/plots.py
+
+# drawn preamplifier core; Magic stops at a script error without
+# writing the GDS, so its absence fails the target
+layout: build/layout/pre_core.gds
+
+build/layout/pre_core.gds: layout/pre_core.tcl layout/extblock.py circuits/pre_core.sp circuits/pre_ota.sp circuits/prs.sp
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pre_core.tcl </dev/null
+	test -s $@
+	klayout -b -r layout/extblock.py -rd gds=$@
 
 clean:
 	rm -rf build

@@ -6,38 +6,45 @@
 * and the test sequence, tinj (inj_en rises), tiso (iso rises) and tpul
 * (pulse pin falls from 200 mV to vss). A time past the run's end leaves
 * that control in record mode.
+*
+* Each deck includes benches/power_on.inc after this file: the channel is
+* powered up from zero with rsel = 1 (supplies ramped over 1 ms, settle
+* high until trel, test sequence idle), and the deck's operating point is
+* then solved with rsel = 0 from the node voltages at the end of that run.
+* The power-on run is made at gain low and vc = vc_on whatever the deck's
+* setting. The deck instantiates the channel as xch, with the 10 pF bus on out.
+.param rsel=1 trel=21m vc_on=0
 
-* supplies and bias, ibias hangs from vdd
-vdd    vdd    0      {vdd}
-vrf    vref   0      {vref}
-vvc    vc     0      {vcv}
-iref   vdd    ibias  dc 1u
+* supplies and bias from the ramp node, with the ammeters vdd, vrf and vvc
+.include benches/ramp.inc
+evdd   vdd_s  0      ramp   0      {vdd}
+vdd    vdd    vdd_s  0
+evrf   vref_s 0      ramp   0      {vref}
+vrf    vref   vref_s 0
+evc    vc_s   0      ramp   0      {rsel*vc_on+(1-rsel)*vcv}
+vvc    vc     vc_s   0
+gref   vdd    ibias  ramp   0      1u
 
 * electrode: 10 kOhm in series with 1 nF, signal from vref
-vsig   src    vref   dc 0 ac 1 sin(0 {sigamp} 1k)
+vsig   src    vref   dc 0 ac 1 sin(0 {sigamp*(1-rsel)} 1k)
 celec  src    elec   1n
 relec  elec   e_in   10k
 
 * controls through 1 kOhm with real edges
-vgain  gset   0      {vdd*gsel}
+egain  gset   0      ramp   0      {vdd*gsel*(1-rsel)}
 rgain  gset   gain   1k
-viso   iset   0      pwl(0 0 {tiso} 0 {tiso+2n} {vdd})
+viso   iset   0      pwl(0 0 {tiso} 0 {tiso+2n} {vdd*(1-rsel)})
 riso   iset   iso    1k
-vinj   jset   0      pwl(0 0 {tinj} 0 {tinj+2n} {vdd})
+vinj   jset   0      pwl(0 0 {tinj} 0 {tinj+2n} {vdd*(1-rsel)})
 rinj   jset   inj_en 1k
-ven    eset   0      {vdd*esel}
+een    eset   0      ramp   0      {vdd*esel}
 ren    eset   en     1k
-vpul   pset   0      pwl(0 0.2 {tpul} 0.2 {tpul+100n} 0)
+epul   pset_r 0      ramp   0      0.2
+vpul   pset   pset_r pwl(0 0 {tpul} 0 {tpul+100n} {-0.2*(1-rsel)})
 rpul   pset   pulse  1k
+vset   sset   0      dc 0 pwl(0 0 1m {vdd*rsel} {trel} {vdd*rsel} {trel+100n} 0)
+rset   sset   settle 1k
 
-* Starting values from the typical solution and a higher iteration limit
-* bring Newton iteration to the operating point, which the sign-off options
-* otherwise seek by source stepping alone. Each deck checks the point it
-* found (pre_out near vref) before it goes on, and again at the start of each
-* transient, whose own operating point is solved anew.
+* starting values and iteration limit of the operating point
 .option itl1=1000
 .include benches/nodesets.inc
-
-* channel and the 10 pF test bus
-xch    vdd 0 e_in out vref vc ibias pulse iso inj_en gain en channel
-cbus   out    0      10p

@@ -10,21 +10,13 @@ step test-mode step on the bus
 .include circuits/stage2.sp
 .include circuits/channel.sp
 
-.param vcv=0.15 gsel=0 esel=1 sigamp=0 tinj=100u tiso=300u tpul=1m
+.param vcv=0 gsel=0 esel=1 sigamp=0 tinj=100u tiso=300u tpul=1m
 .include benches/fixture.inc
+xch    vdd 0 e_in out vref vc ibias pulse iso inj_en gain en settle channel
+cbus   out    0      10p
+.include benches/power_on.inc
 
 .control
-* A failed operating point stops the run: ngspice's transient fallback,
-* which returns a state that has not settled, is switched off. Each analysis
-* starts from a fresh circuit so that it finds the point checked here.
-optran 1 0 1 0 0 0
-op
-let pre_offset_mv = 1000*(v(xch.pre_out) - v(vref))
-echo "pre_offset_mv = $&pre_offset_mv"
-if abs(pre_offset_mv) > 100
-  echo "error: operating point not found, pre_out is $&pre_offset_mv mV from vref"
-  quit 1
-end
 reset
 tran 0.5u 1.3m
 let pre_start_mv = 1000*(v(xch.pre_out)[0] - v(vref)[0])

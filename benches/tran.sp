@@ -5,6 +5,6 @@ tran whole channel in transient, 1 mV at 1 kHz through the electrode
 .include circuits/pre_core.sp
 .include circuits/stage2.sp
 .include circuits/channel.sp
-.param vcv=0.15 gsel=0 esel=1 sigamp=1m tinj=1 tiso=1 tpul=1
+.param vcv=0 gsel=0 esel=1 sigamp=1m tinj=1 tiso=1 tpul=1
 .include benches/tran_run.inc
 .end

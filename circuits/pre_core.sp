@@ -1,27 +1,32 @@
 * ---------------------------------------------------------------------------
 * pre_core.sp   preamplifier core, gain 100, the drawn block
 * ---------------------------------------------------------------------------
-* C1 = 200 units from in to x, C2 = 2 units from pre_out to x, Cinj = 1 unit
+* C1 = 300 units from in to x, C2 = 3 units from pre_out to x, Cinj = 1 unit
 * from inj to in. C1's and C2's bottom plates (MINUS, substrate side) face x,
 * Cinj's faces inj, so their parasitics load nodes that do not disturb the
-* step. The C1 lines are typed out by tools/cap_array.py.
+* step. The C1 and C2 lines are typed out by tools/cap_array.py.
 
 * The OTA output is its own port (ota), tied to pre_out one level up, so that
-* the loop can be opened for the phase-margin testbench.
+* the loop can be opened for the phase-margin testbench. Node x is a port
+* because the gate-current return sits outside the drawn core.
 
-.subckt pre_core vdd vss in inj pre_out ota vref vc ib ib_aux
+.subckt pre_core vdd vss in inj x pre_out ota vref vcb ib
 
 xota  vdd vss vref x ota ib pre_ota
-xprs  vdd vss x pre_out vc prs
-xgcr  vdd vss x pre_out vref ib_aux gcr
+xprs  vdd vss x pre_out vcb prs
 
-* feedback and injection capacitors
-xc2_1 pre_out x   cap_cmim w=12.9u l=12.9u
-xc2_2 pre_out x   cap_cmim w=12.9u l=12.9u
-xcinj in      inj cap_cmim w=12.9u l=12.9u
+* feedback capacitor, 750 fF
+* generated c2 begin: 3 units by tools/cap_array.py
+xc2_1    pre_out x cap_cmim w=12.9u l=12.9u
+xc2_2    pre_out x cap_cmim w=12.9u l=12.9u
+xc2_3    pre_out x cap_cmim w=12.9u l=12.9u
+* generated c2 end
 
-* input capacitor
-* generated c1 begin: 200 units by tools/cap_array.py
+* injection capacitor, 250 fF
+xcinj in inj cap_cmim w=12.9u l=12.9u
+
+* input capacitor, 75 pF
+* generated c1 begin: 300 units by tools/cap_array.py
 xc1_1    in x cap_cmim w=12.9u l=12.9u
 xc1_2    in x cap_cmim w=12.9u l=12.9u
 xc1_3    in x cap_cmim w=12.9u l=12.9u
@@ -222,6 +227,106 @@ xc1_197  in x cap_cmim w=12.9u l=12.9u
 xc1_198  in x cap_cmim w=12.9u l=12.9u
 xc1_199  in x cap_cmim w=12.9u l=12.9u
 xc1_200  in x cap_cmim w=12.9u l=12.9u
+xc1_201  in x cap_cmim w=12.9u l=12.9u
+xc1_202  in x cap_cmim w=12.9u l=12.9u
+xc1_203  in x cap_cmim w=12.9u l=12.9u
+xc1_204  in x cap_cmim w=12.9u l=12.9u
+xc1_205  in x cap_cmim w=12.9u l=12.9u
+xc1_206  in x cap_cmim w=12.9u l=12.9u
+xc1_207  in x cap_cmim w=12.9u l=12.9u
+xc1_208  in x cap_cmim w=12.9u l=12.9u
+xc1_209  in x cap_cmim w=12.9u l=12.9u
+xc1_210  in x cap_cmim w=12.9u l=12.9u
+xc1_211  in x cap_cmim w=12.9u l=12.9u
+xc1_212  in x cap_cmim w=12.9u l=12.9u
+xc1_213  in x cap_cmim w=12.9u l=12.9u
+xc1_214  in x cap_cmim w=12.9u l=12.9u
+xc1_215  in x cap_cmim w=12.9u l=12.9u
+xc1_216  in x cap_cmim w=12.9u l=12.9u
+xc1_217  in x cap_cmim w=12.9u l=12.9u
+xc1_218  in x cap_cmim w=12.9u l=12.9u
+xc1_219  in x cap_cmim w=12.9u l=12.9u
+xc1_220  in x cap_cmim w=12.9u l=12.9u
+xc1_221  in x cap_cmim w=12.9u l=12.9u
+xc1_222  in x cap_cmim w=12.9u l=12.9u
+xc1_223  in x cap_cmim w=12.9u l=12.9u
+xc1_224  in x cap_cmim w=12.9u l=12.9u
+xc1_225  in x cap_cmim w=12.9u l=12.9u
+xc1_226  in x cap_cmim w=12.9u l=12.9u
+xc1_227  in x cap_cmim w=12.9u l=12.9u
+xc1_228  in x cap_cmim w=12.9u l=12.9u
+xc1_229  in x cap_cmim w=12.9u l=12.9u
+xc1_230  in x cap_cmim w=12.9u l=12.9u
+xc1_231  in x cap_cmim w=12.9u l=12.9u
+xc1_232  in x cap_cmim w=12.9u l=12.9u
+xc1_233  in x cap_cmim w=12.9u l=12.9u
+xc1_234  in x cap_cmim w=12.9u l=12.9u
+xc1_235  in x cap_cmim w=12.9u l=12.9u
+xc1_236  in x cap_cmim w=12.9u l=12.9u
+xc1_237  in x cap_cmim w=12.9u l=12.9u
+xc1_238  in x cap_cmim w=12.9u l=12.9u
+xc1_239  in x cap_cmim w=12.9u l=12.9u
+xc1_240  in x cap_cmim w=12.9u l=12.9u
+xc1_241  in x cap_cmim w=12.9u l=12.9u
+xc1_242  in x cap_cmim w=12.9u l=12.9u
+xc1_243  in x cap_cmim w=12.9u l=12.9u
+xc1_244  in x cap_cmim w=12.9u l=12.9u
+xc1_245  in x cap_cmim w=12.9u l=12.9u
+xc1_246  in x cap_cmim w=12.9u l=12.9u
+xc1_247  in x cap_cmim w=12.9u l=12.9u
+xc1_248  in x cap_cmim w=12.9u l=12.9u
+xc1_249  in x cap_cmim w=12.9u l=12.9u
+xc1_250  in x cap_cmim w=12.9u l=12.9u
+xc1_251  in x cap_cmim w=12.9u l=12.9u
+xc1_252  in x cap_cmim w=12.9u l=12.9u
+xc1_253  in x cap_cmim w=12.9u l=12.9u
+xc1_254  in x cap_cmim w=12.9u l=12.9u
+xc1_255  in x cap_cmim w=12.9u l=12.9u
+xc1_256  in x cap_cmim w=12.9u l=12.9u
+xc1_257  in x cap_cmim w=12.9u l=12.9u
+xc1_258  in x cap_cmim w=12.9u l=12.9u
+xc1_259  in x cap_cmim w=12.9u l=12.9u
+xc1_260  in x cap_cmim w=12.9u l=12.9u
+xc1_261  in x cap_cmim w=12.9u l=12.9u
+xc1_262  in x cap_cmim w=12.9u l=12.9u
+xc1_263  in x cap_cmim w=12.9u l=12.9u
+xc1_264  in x cap_cmim w=12.9u l=12.9u
+xc1_265  in x cap_cmim w=12.9u l=12.9u
+xc1_266  in x cap_cmim w=12.9u l=12.9u
+xc1_267  in x cap_cmim w=12.9u l=12.9u
+xc1_268  in x cap_cmim w=12.9u l=12.9u
+xc1_269  in x cap_cmim w=12.9u l=12.9u
+xc1_270  in x cap_cmim w=12.9u l=12.9u
+xc1_271  in x cap_cmim w=12.9u l=12.9u
+xc1_272  in x cap_cmim w=12.9u l=12.9u
+xc1_273  in x cap_cmim w=12.9u l=12.9u
+xc1_274  in x cap_cmim w=12.9u l=12.9u
+xc1_275  in x cap_cmim w=12.9u l=12.9u
+xc1_276  in x cap_cmim w=12.9u l=12.9u
+xc1_277  in x cap_cmim w=12.9u l=12.9u
+xc1_278  in x cap_cmim w=12.9u l=12.9u
+xc1_279  in x cap_cmim w=12.9u l=12.9u
+xc1_280  in x cap_cmim w=12.9u l=12.9u
+xc1_281  in x cap_cmim w=12.9u l=12.9u
+xc1_282  in x cap_cmim w=12.9u l=12.9u
+xc1_283  in x cap_cmim w=12.9u l=12.9u
+xc1_284  in x cap_cmim w=12.9u l=12.9u
+xc1_285  in x cap_cmim w=12.9u l=12.9u
+xc1_286  in x cap_cmim w=12.9u l=12.9u
+xc1_287  in x cap_cmim w=12.9u l=12.9u
+xc1_288  in x cap_cmim w=12.9u l=12.9u
+xc1_289  in x cap_cmim w=12.9u l=12.9u
+xc1_290  in x cap_cmim w=12.9u l=12.9u
+xc1_291  in x cap_cmim w=12.9u l=12.9u
+xc1_292  in x cap_cmim w=12.9u l=12.9u
+xc1_293  in x cap_cmim w=12.9u l=12.9u
+xc1_294  in x cap_cmim w=12.9u l=12.9u
+xc1_295  in x cap_cmim w=12.9u l=12.9u
+xc1_296  in x cap_cmim w=12.9u l=12.9u
+xc1_297  in x cap_cmim w=12.9u l=12.9u
+xc1_298  in x cap_cmim w=12.9u l=12.9u
+xc1_299  in x cap_cmim w=12.9u l=12.9u
+xc1_300  in x cap_cmim w=12.9u l=12.9u
 * generated c1 end
 
 .ends pre_core

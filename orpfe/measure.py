@@ -276,3 +276,35 @@ def sine_amplitude(t, v, f0, t_start, t_stop):
     basis = np.column_stack((np.ones_like(grid), np.cos(phase), np.sin(phase)))
     coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
     return float(np.hypot(coefficients[1], coefficients[2]))
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
+def settle_time(t, v, reference, band, t_stop):
+    """Last time before t_stop at which |v - reference| exceeds band.
+
+    The crossing is interpolated between samples. A record that is still
+    outside the band at t_stop never settled and reads t_stop; one that
+    never leaves it reads the record's start.
+    """
+    t = _scale(t, "time", positive=False)
+    v = _vector(v, t.size, "signal", dtype=float)
+    reference = _vector(reference, t.size, "reference", dtype=float)
+    if not band > 0:
+        raise MeasureError("band must be positive")
+    if not t[0] < t_stop <= t[-1]:
+        raise MeasureError(f"stop {t_stop} s lies outside the record {t[0]} to {t[-1]} s")
+
+    inside = t <= t_stop
+    times = np.append(t[inside], t_stop)
+    error = np.abs(np.append((v - reference)[inside], np.interp(t_stop, t, v - reference)))
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
+        return float(times[0])
+    last = outside[-1]
+    if last == times.size - 1:
+        return float(t_stop)
+    e0, e1 = error[last], error[last + 1]
+    return float(times[last] + (times[last + 1] - times[last]) * (e0 - band) / (e0 - e1))

@@ -15,7 +15,7 @@ import re
 import numpy as np
 
 from orpfe.measure import (MeasureError, cutoff, gain_at, integrate_psd, loop_gain_tian,
-                           phase_margin, sine_amplitude, step_extrapolated)
+                           phase_margin, settle_time, sine_amplitude, step_extrapolated)
 from orpfe.wrdata import WrdataError, read_wrdata
 
 
@@ -130,6 +130,31 @@ def post_tran(path):
     return [("gain_db", 20.0 * np.log10(vout / vin))]
 
 
+SIGNAL_START = 1.85
+SETTLE_BAND = 50e-3
+
+
+def post_startup(path):
+    """Settling after power-on, and the gain over the last 100 ms, in dB.
+
+    The bus must stay within 50 mV of vref from settle_ms on, up to the
+    start of the sine. settle_ms counts from the start of the supply ramp
+    and reads the whole window when the bus never settles.
+    """
+    vectors = read_wrdata(path)
+    time = _scale_of(vectors)
+    out, source, reference = _require(vectors, ["v(out)", "v(src)", "v(vref)"], path)
+    settled = settle_time(time, out, reference, SETTLE_BAND, SIGNAL_START)
+    if time[-1] < SIGNAL_START + 0.1:
+        raise MeasureError(f"{path}: the record ends at {time[-1]} s, before the gain window")
+    start, stop = time[-1] - 0.1, time[-1]
+    vin = sine_amplitude(time, source - reference, 1e3, start, stop)
+    vout = sine_amplitude(time, out, 1e3, start, stop)
+    if vin == 0:
+        raise MeasureError(f"{path}: no input signal")
+    return [("settle_ms", 1e3 * settled), ("gain_db", 20.0 * np.log10(vout / vin))]
+
+
 KINDS = {
     "pm": post_pm,
     "ac": post_ac,
@@ -138,6 +163,7 @@ KINDS = {
     "noise": post_noise,
     "step": post_step,
     "tran": post_tran,
+    "startup": post_startup,
 }
 
 

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from orpfe.measure import (MeasureError, cutoff, gain_at, integrate_psd,
+from orpfe.measure import (MeasureError, cutoff, gain_at, integrate_psd, settle_time,
                            phase_margin, sine_amplitude, step_extrapolated)
 
 F = np.logspace(0, 7, 281)
@@ -284,3 +284,48 @@ def test_sine_amplitude_garbled():
         sine_amplitude(t, v_nan, 1e3, 2e-3, 6e-3)
     with pytest.raises(MeasureError):
         sine_amplitude(t, v, 0.0, 2e-3, 6e-3)
+
+
+# ---------------------------------------------------------------------------
+# Settling after power-on
+# ---------------------------------------------------------------------------
+
+def decay(tau, start, stop=2.0, points=4001):
+    t = np.linspace(0, stop, points)
+    return t, start * np.exp(-t / tau)
+
+
+def test_settle_exponential():
+    # 0.5 V decaying with 100 ms crosses 50 mV at tau ln 10
+    t, v = decay(0.1, 0.5)
+    got = settle_time(t, v, np.zeros_like(t), 0.05, 1.85)
+    assert got == pytest.approx(0.1 * np.log(10), rel=2e-3)
+
+
+def test_settle_sign_and_reference():
+    # a negative excursion about a 0.6 V reference settles the same way
+    t, v = decay(0.1, -0.5)
+    got = settle_time(t, 0.6 + v, np.full_like(t, 0.6), 0.05, 1.85)
+    assert got == pytest.approx(0.1 * np.log(10), rel=2e-3)
+
+
+def test_settle_last_excursion_counts():
+    t, v = decay(0.01, 0.5)
+    v = v + np.where((t > 0.9) & (t < 1.0), 0.08, 0.0)
+    got = settle_time(t, v, np.zeros_like(t), 0.05, 1.85)
+    assert got == pytest.approx(1.0, abs=1e-3)
+
+
+def test_settle_never():
+    t, v = decay(10.0, 0.5)
+    assert settle_time(t, v, np.zeros_like(t), 0.05, 1.85) == pytest.approx(1.85)
+
+
+def test_settle_bad_input():
+    t, v = decay(0.1, 0.5)
+    with pytest.raises(MeasureError):
+        settle_time(t, v, np.zeros_like(t), 0.0, 1.85)
+    with pytest.raises(MeasureError):
+        settle_time(t, v, np.zeros_like(t), 0.05, 3.0)
+    with pytest.raises(MeasureError):
+        settle_time(t, v[:-1], np.zeros_like(t), 0.05, 1.85)

@@ -153,10 +153,10 @@ def test_step_wrong_sign(tmp_path):
 
 
 def test_step_drawn_units_of_the_core():
-    # the product netlist: C1 200, C2 2 and Cinj 1 units as the plan draws them
+    # the product netlist: C1 300, C2 3 and Cinj 1 units
     assert post.drawn_units("circuits/pre_core.sp", "cinj") == 1
-    assert post.drawn_units("circuits/pre_core.sp", "c2_") == 2
-    assert post.drawn_units("circuits/pre_core.sp", "c1_") == 200
+    assert post.drawn_units("circuits/pre_core.sp", "c2_") == 3
+    assert post.drawn_units("circuits/pre_core.sp", "c1_") == 300
 
 
 def test_step_bad_input(tmp_path):
@@ -197,3 +197,37 @@ def test_tran_bad_input(tmp_path):
     path.write_text("time v(out) v(src) v(vref)\n0 0.6 0.6\n")
     with pytest.raises(WrdataError):
         post.post_tran(str(path))
+
+
+# ---------------------------------------------------------------------------
+# startup: settling after power-on and the gain over the last 100 ms
+# ---------------------------------------------------------------------------
+
+def startup_file(tmp_path, tau, vout, stop=2.0):
+    t = np.linspace(0, stop, 400001)
+    sine = np.where(t >= post.SIGNAL_START, np.sin(2 * np.pi * 1e3 * (t - post.SIGNAL_START)), 0.0)
+    src = 0.6 + 1e-3 * sine
+    out = 0.6 - 0.5 * np.exp(-t / tau) + vout * sine
+    return write(tmp_path / "startup.dat", "time", t,
+                 {"v(out)": out, "v(src)": src, "v(vref)": np.full(t.size, 0.6)})
+
+
+@pytest.mark.parametrize("tau, vout, db", [(0.1, 0.1, 40.0), (0.2, 0.2, 46.02)])
+def test_startup(tmp_path, tau, vout, db):
+    got = dict(post.post_startup(startup_file(tmp_path, tau, vout)))
+    assert got["settle_ms"] == pytest.approx(1e3 * tau * np.log(10), rel=2e-3)
+    assert got["gain_db"] == pytest.approx(db, abs=0.01)
+
+
+def test_startup_never_settles(tmp_path):
+    got = dict(post.post_startup(startup_file(tmp_path, 50.0, 0.1)))
+    assert got["settle_ms"] == pytest.approx(1e3 * post.SIGNAL_START)
+
+
+def test_startup_bad_input(tmp_path):
+    with pytest.raises(MeasureError):
+        post.post_startup(startup_file(tmp_path, 0.1, 0.1, stop=1.9))
+    path = tmp_path / "garbled.dat"
+    path.write_text("time v(out) v(src)\n0 0.6 0.6\n")
+    with pytest.raises(WrdataError):
+        post.post_startup(str(path))

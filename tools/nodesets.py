@@ -1,181 +1,197 @@
 # ---------------------------------------------------------------------------
-# nodesets.py   operating-point starting values for the channel decks
+# nodesets.py   rail-relative starting values for the channel decks
 # ---------------------------------------------------------------------------
 """Write the operating-point starting values of the channel decks.
 
-The preamplifier's servo sets the gate of a pA sink, and Newton iteration
-from a generic start falls off its exponential. The decks therefore start
-from nodesets taken from the typical solution, each written relative to the
-rail that the node follows, so that the same file serves every supply, and
-moved linearly with the gain pin and the control voltage, whose other
-solutions come from 20 ms transients after the control moves.
+Every channel deck powers the channel up from zero first, at its own
+corner and mismatch sample, and starts its operating point from the node
+voltages at the end of that run. Two include files carry this out:
+benches/nodesets.inc declares one parameter a node (ns_...) and the
+.nodeset lines that use it, and benches/power_on.inc is the control block
+that runs the power-on, copies each node into its parameter and solves the
+operating point. The node list comes from the power-on run at the typical
+corner. Where a deck moves the gain pin or the control voltage after the
+power-on, the starting values move by the change that the same run at
+gain high and at the top of the vc range showed at the typical corner.
 
-    python3 tools/nodesets.py            rewrites the three include files
-
-The run starts from the current include file and replaces it only when the
-solution holds pre_out within 50 mV of vref.
+    python3 tools/nodesets.py
 """
 
 import pathlib
 import re
 import subprocess
 import sys
-import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import review  # noqa: E402
 
 ROOT = review.ROOT
-TARGETS = {
-    "channel": {
-        "output": ROOT / "benches/nodesets.inc",
-        "deck": ROOT / "benches/fl.sp",
-        "check": "xch.pre_out",
-    },
-    "pre_core": {
-        "output": ROOT / "benches/review/pre_core_nodesets.inc",
-        "deck": ROOT / "benches/review/pre_core_op.sp",
-        "check": "pre_out",
-    },
-}
-NODE = re.compile(r"^([a-z_][a-z0-9_.]*) = (\S+)$")
-SKIP = re.compile(r"(#|\.dt$|\.x[a-z0-9_]+\.\d+$|^n\.|\.xc[a-z0-9]*_\d+\.)")
-SOURCES = {"vdd", "vref", "vc", "src", "gset", "iset", "jset", "eset", "pset"}
+NODESETS = ROOT / "benches/nodesets.inc"
+POWER_ON = ROOT / "benches/power_on.inc"
+DECK = ROOT / "benches/ac.sp"
+RUN_END = 25e-3
+CORE = "xch.xpre."
+VC_HIGH = 0.3
+
+# Node in and the electrode sit behind 2e10 Ohm and the electrode's 1 nF,
+# which the power-on run cannot charge (20 s), so they start at vref.
+AT_VREF = set()
+
+# Sources, nodes inside kit devices, and nodes that need no starting value:
+# the controls and their inverters, and the taps of resistor chains. ngspice
+# joins every .nodeset into one line, which fails past about 6000 characters.
+EASY = re.compile(r"^(en|gain|iso|inj_en|pulse|settle|out)$|\.(enb|enp|end|isob|isod|settleb|gb|gd)$"
+                  r"|\.q[78][a-g]$|\.rn[1-6]$|\.s[34]m$|\.svc\d+$|\.cbm$")
+SKIP = re.compile(r"(#|^ramp$|_s$|^src$|^[gijeps]set(_r)?$|^vdd$|^vref$|^vc$|\.x[a-z0-9_]+\.\d+$|\.xc[a-z0-9]*_\d+\.|\.n\d+$|\.dt$)")
 
 
-def run_deck(target, corner, control, tag, sources=None):
-    """Run the target's circuit with a control block; return its folder.
+def read_raw_last(path):
+    """Node voltages at the last point of an ascii rawfile."""
+    lines = path.read_text().splitlines()
+    names, values, count, points = [], [], None, None
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            for row in lines[index + 1:index + 1 + count]:
+                names.append(row.split()[1])
+            index += count
+        elif line.startswith("Values:"):
+            flat = " ".join(lines[index + 1:]).split()
+            width = count + 1
+            if points is None or len(flat) < points * width:
+                raise SystemExit(f"nodesets: {path} is cut short")
+            last = flat[(points - 1) * width:points * width]
+            values = [float(v) for v in last[1:]]
+            break
+        index += 1
+    if not values or len(values) != len(names):
+        raise SystemExit(f"nodesets: {path} holds no complete point")
+    return dict(zip(names, values))
+
+
+def power_on(corner, tag, sources=None):
+    """The channel at the end of the decks' own power-on run.
 
     sources replaces whole source lines of the fixture, by their name.
     """
-    spec = TARGETS[target]
-    title, body = review.split_deck(spec["deck"])
-    body = body[: body.index(".control")]
-    fixture = ROOT / "benches/fixture.inc"
-    if sources:
-        text = fixture.read_text()
-        for name, line in sources.items():
-            text, count = re.subn(rf"^{name} .*$", line, text, flags=re.M)
-            if count != 1:
-                raise SystemExit(f"nodesets: no source {name} in the fixture")
-        body = body.replace(".include benches/fixture.inc\n", text)
-    options = tomllib.loads((ROOT / "signoff/orpfe.toml").read_text())["spice"]["options"]
+    title, body = review.split_deck(DECK)
+    body = body[: body.index(".include benches/power_on.inc")]
+    fixture = (ROOT / "benches/fixture.inc").read_text()
+    for name, line in (sources or {}).items():
+        fixture, count = re.subn(rf"^{name} .*$", line, fixture, flags=re.M)
+        if count != 1:
+            raise SystemExit(f"nodesets: no source {name} in the fixture")
+    # the include being written is not read: the power-on run needs no starting values
+    fixture = fixture.replace(".include benches/nodesets.inc\n", "")
+    body = body.replace(".include benches/fixture.inc\n", fixture)
+    options = review.signoff_options()
     deck = (title + review.header(corner) + f".option {options}\n" + body
-            + ".control\noptran 1 0 1 0 0 0\n" + control + ".endc\n.end\n")
-    folder = ROOT / "build/nodesets" / target / corner["name"] / tag
+            + f".control\ntran 10u {RUN_END} 0 100u uic\nset filetype=ascii\n"
+            + "write power_on.raw\n.endc\n.end\n")
+    folder = ROOT / "build/nodesets" / corner["name"] / tag
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     review.write_init(folder)
     proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
                           text=True, timeout=1800, env=review.environment(folder))
-    log = proc.stdout + proc.stderr
-    (folder / "run.log").write_text(log)
-    if proc.returncode != 0 or re.search(r"error", log, re.I):
-        raise SystemExit(f"nodesets: {target} at {corner['name']} ({tag}) did not run")
-    return folder
-
-
-def solve(target, corner):
-    """Operating point of the target's deck as it stands."""
-    spec = TARGETS[target]
-    folder = run_deck(target, corner, "op\nprint all > op.txt\n", "op")
+    (folder / "run.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or re.search(r"too small|error", proc.stdout + proc.stderr, re.I):
+        raise SystemExit(f"nodesets: power-on run at {corner['name']} failed, see {folder}/run.log")
+    raw = read_raw_last(folder / "power_on.raw")
+    if abs(raw["time"] - RUN_END) > 1e-6:
+        raise SystemExit(f"nodesets: power-on run stopped at {raw['time']} s")
     nodes = {}
-    for line in (folder / "op.txt").read_text().splitlines():
-        m = NODE.match(line.strip())
-        if m and not SKIP.search(m.group(1)) and m.group(1) not in SOURCES:
-            nodes[m.group(1)] = float(m.group(2))
-    offset = nodes[spec["check"]] - corner["params"]["vref"]
-    if abs(offset) > 0.05:
-        raise SystemExit(f"nodesets: {target} at {corner['name']} missed, pre_out {offset:+.4f} V")
+    for name, value in raw.items():
+        m = re.fullmatch(r"v\((.+)\)", name) or re.fullmatch(r"([a-z_][a-z0-9_.]*)", name)
+        node = m.group(1) if m else None
+        if node and node != "time" and not SKIP.search(node) and not EASY.search(node):
+            nodes[extracted(node)] = value
     return nodes
 
 
-def settle(target, corner, nodes, sources, tag):
-    """Node voltages 20 ms after a control moves, starting from the solution."""
-    names = sorted(nodes)
-    vectors = " ".join(f"v({n})" for n in names)
-    control = (f"tran 10u 21m\nset wr_singlescale\nset wr_vecnames\n"
-               f"linearize {vectors}\nwrdata settle.dat {vectors}\n")
-    folder = run_deck(target, corner, control, tag, sources)
-    rows = [r for r in (folder / "settle.dat").read_text().split("\n") if r.strip()]
-    header = rows[0].split()
-    last = [float(x) for x in rows[-1].split()]
-    if abs(last[0] - 21e-3) > 1e-5 or len(last) != len(names) + 1:
-        raise SystemExit(f"nodesets: {target} settling run ({tag}) stopped short")
-    values = dict(zip(header[1:], last[1:]))
-    return {n: values[f"v({n})"] for n in names}
+def extracted(node):
+    """The node's name in the channel with the drawn core extracted.
+
+    signoff simulates pre_core as one flat extracted netlist, whose inner
+    nets keep their schematic names with the hierarchy joined by '_'.
+    """
+    if node.startswith(CORE):
+        return CORE + node[len(CORE):].replace(".", "_")
+    return node
 
 
-def relative(value, corner, kind):
-    vdd, vref = corner["vdd"], corner["params"]["vref"]
-    return {"vdd": vdd - value, "vref": value - vref, "abs": value}[kind]
+def parameter(node):
+    return "ns_" + re.sub(r"[^a-z0-9]", "_", node)
 
 
-def kind_of(value, corner):
-    if value > 0.7 * corner["vdd"]:
-        return "vdd"
-    if value > 0.3 * corner["vdd"]:
-        return "vref"
-    return "abs"
-
-
-def expression(base, shifts, corner):
-    """Starting value relative to its rail, moved linearly by the deck's params."""
-    kind = kind_of(base, corner)
-    term = f"{relative(base, corner, kind):.5f}"
-    for param, (scale, value) in shifts.items():
-        delta = relative(value, corner, kind) - relative(base, corner, kind)
+def shift_terms(node, shifts):
+    terms = ""
+    for param, (scale, base, moved) in shifts.items():
+        delta = moved[node] - base[node]
         if abs(delta) >= 5e-6:
-            term += f"{delta:+.5f}*{scale.format(param)}"
-    return {"vdd": f"{{vdd-({term})}}", "vref": f"{{vref+({term})}}", "abs": f"{{{term}}}"}[kind]
+            terms += f"{delta:+.5f}*{scale.format(param)}"
+    return terms
 
 
-def write_include(output, comments, nodes, shifts, corner):
-    """One .nodeset line a node; shifts maps a parameter to (scale, solution)."""
-    lines = comments + ["* Do not edit; run the tool again after a change of the circuits."]
-    for index, node in enumerate(sorted(nodes)):
-        keyword = ".nodeset" if index == 0 else "+"
-        moves = {p: (scale, values[node]) for p, (scale, values) in shifts.items()}
-        lines.append(f"{keyword} v({node})={expression(nodes[node], moves, corner)}")
-    output.write_text("\n".join(lines) + "\n")
-    print(f"nodesets: {output.relative_to(ROOT)}, {len(nodes)} nodes")
+def write_includes(nodes, shifts):
+    """shifts maps a deck parameter to (scale, base run, moved run)."""
+    banner = ["* Generated by tools/nodesets.py. Do not edit; run the tool again after a",
+              "* change of the circuits."]
+    names = sorted(n for n in nodes if n not in AT_VREF)
+    params = [f".param {parameter(n)}=0" for n in names]
+    sets = []
+    for node in names + sorted(AT_VREF):
+        keyword = ".nodeset"
+        value = "vref*(1-rsel)" if node in AT_VREF else parameter(node) + shift_terms(node, shifts)
+        sets.append(f"{keyword} v({node})={{{value}}}")
+    NODESETS.write_text("\n".join(banner + [
+        "* Starting values of the operating point, one parameter a node. They are 0",
+        "* in the power-on run, whose start ngspice sets from them too, and hold the",
+        "* end of that run afterwards, moved with gsel and vcv."] + params + sets) + "\n")
+
+    copies = [f"let {parameter(n)} = v({n})[length(time)-1]" for n in names]
+    alters = [f"alterparam {parameter(n)}=$&{parameter(n)}" for n in names]
+    POWER_ON.write_text("\n".join(banner + [
+        ".control",
+        "* Power-on run at the deck's corner and sample, then the operating point",
+        "* from its end. A failed operating point stops the run, because ngspice's",
+        "* transient fallback is off.",
+        "optran 1 0 1 0 0 0",
+        f"tran 10u {RUN_END:g} 0 100u uic"] + copies + ["alterparam rsel=0"] + alters + [
+        "reset",
+        "op",
+        "let pre_offset_mv = 1000*(v(xch.pre_out) - v(vref))",
+        'echo "pre_offset_mv = $&pre_offset_mv"',
+        "if abs(pre_offset_mv) > 100",
+        '  echo "error: operating point not found, pre_out is $&pre_offset_mv mV from vref"',
+        "  quit 1",
+        "end",
+        ".endc"]) + "\n")
+    print(f"nodesets: {NODESETS.relative_to(ROOT)} and {POWER_ON.relative_to(ROOT)}, {len(names)} nodes")
+
+
+def fixture_vc_on():
+    """The control voltage of the fixture's power-on run."""
+    m = re.search(r"^\.param .*\bvc_on=(\S+)", (ROOT / "benches/fixture.inc").read_text(), re.M)
+    if not m:
+        raise SystemExit("nodesets: benches/fixture.inc sets no vc_on")
+    return float(m.group(1))
 
 
 def main():
     corner = review.corner_of("tt")
-    for target, spec in TARGETS.items():
-        nodes = solve(target, corner)
-        shifts = {}
-        if target == "channel":
-            gain = settle(target, corner, nodes, {"vgain": "vgain  gset   0      pwl(0 0 1m 0 1.2m {vdd})"}, "gain")
-            control = settle(target, corner, nodes, {"vvc": "vvc    vc     0      pwl(0 0.15 1m 0.15 3m 0.5)"}, "vc")
-            shifts = {"gsel": ("{}", gain), "vcv": ("({}-0.15)/0.35", control)}
-        comments = [f"* Generated by tools/nodesets.py from the typical operating point of {spec['deck'].name}."]
-        if shifts:
-            comments.append("* Moved with the gain pin and the control voltage as 20 ms transients found them.")
-        write_include(spec["output"], comments, nodes, shifts, corner)
-        if target == "channel":
-            write_loop_nodesets(nodes, corner)
-
-
-def write_loop_nodesets(nodes, corner):
-    """The preamplifier loop deck is the channel without the buffer, opened by
-    a 0 V source at the OTA output, so the channel's solution serves it."""
-    output = ROOT / "benches/pm_pre_nodesets.inc"
-    dropped = ("xch.xbuf.", "out", "gain", "iso", "inj_en", "en", "pulse")
-    mapped = {}
-    for node, value in nodes.items():
-        if node.startswith(dropped[0]) or node in dropped[1:]:
-            continue
-        name = node[4:] if node.startswith("xch.") else node
-        if name == "pre_out":
-            mapped["loop_x"] = mapped["drv"] = value
-        else:
-            mapped[name] = value
-    write_include(output, [
-        "* Generated by tools/nodesets.py from the typical operating point of fl.sp,",
-        "* renamed for pm_pre.sp.",
-    ], mapped, {}, corner)
+    vc_low = fixture_vc_on()
+    nodes = power_on(corner, "base")
+    gain = power_on(corner, "gain", {"egain": "egain  gset   0      ramp   0      {vdd}"})
+    control = power_on(corner, "vc", {"evc": f"evc    vc_s   0      ramp   0      {VC_HIGH}"})
+    shifts = {"gsel": ("{}", nodes, gain),
+              "vcv": (f"({{}}-{vc_low:g})/{VC_HIGH - vc_low:g}", nodes, control)}
+    write_includes(nodes, shifts)
 
 
 if __name__ == "__main__":

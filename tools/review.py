@@ -38,6 +38,11 @@ def corner_of(name):
     raise SystemExit(f"review: no corner {name} in the limits")
 
 
+def signoff_options():
+    """The [spice] options of the sign-off configuration."""
+    return tomllib.loads((ROOT / "signoff/orpfe.toml").read_text())["spice"]["options"]
+
+
 def header(corner):
     proc = corner["process"]
     res = corner.get("res", "typ")
