@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 SHELL   := /bin/bash
 
-.PHONY: test pytest signoff sim review nodesets plots layout clean
+.PHONY: test pytest signoff sim review crossings nodesets plots layout clean
 
 # README's test command: measurement tests, then the whole sign-off run
 test: pytest signoff
@@ -27,6 +27,13 @@ sim:
 # design-review decks at one corner: make review CORNER=tt
 review:
 	$(PYTHON) tools/review.py --corner $(CORNER)
+
+# each block's shortest review deck at the crossings, once outside CI
+CROSS_DECKS ?= bias_op prs_rf inj_op s2_op buf_dc
+crossings:
+	for corner in fast_hot_low ss_bcs ff_wcs; do \
+	  $(PYTHON) tools/review.py --corner $$corner $(CROSS_DECKS) || status=1; \
+	done; exit $${status:-0}
 
 # starting values of the operating point, after a change of the circuits
 nodesets:

@@ -13,7 +13,9 @@
 * then solved with rsel = 0 from the node voltages at the end of that run.
 * The power-on run is made at gain low and vc = vc_on whatever the deck's
 * setting. The deck instantiates the channel as xch, with the 10 pF bus on out.
-.param rsel=1 trel=21m vc_on=0
+* iso_dc, inj_dc and pul_ac put the operating point and the AC runs in test
+* mode (the long-wait bench).
+.param rsel=1 trel=21m vc_on=0 iso_dc=0 inj_dc=0 pul_ac=0
 
 * supplies and bias from the ramp node, with the ammeters vdd, vrf and vvc
 .include benches/ramp.inc
@@ -33,14 +35,14 @@ relec  elec   e_in   10k
 * controls through 1 kOhm with real edges
 egain  gset   0      ramp   0      {vdd*gsel*(1-rsel)}
 rgain  gset   gain   1k
-viso   iset   0      pwl(0 0 {tiso} 0 {tiso+2n} {vdd*(1-rsel)})
+viso   iset   0      dc {vdd*iso_dc} pwl(0 0 {tiso} 0 {tiso+2n} {vdd*(1-rsel)})
 riso   iset   iso    1k
-vinj   jset   0      pwl(0 0 {tinj} 0 {tinj+2n} {vdd*(1-rsel)})
+vinj   jset   0      dc {vdd*inj_dc} pwl(0 0 {tinj} 0 {tinj+2n} {vdd*(1-rsel)})
 rinj   jset   inj_en 1k
 een    eset   0      ramp   0      {vdd*esel}
 ren    eset   en     1k
 epul   pset_r 0      ramp   0      0.2
-vpul   pset   pset_r pwl(0 0 {tpul} 0 {tpul+100n} {-0.2*(1-rsel)})
+vpul   pset   pset_r dc 0 ac {pul_ac} pwl(0 0 {tpul} 0 {tpul+100n} {-0.2*(1-rsel)})
 rpul   pset   pulse  1k
 vset   sset   0      dc 0 pwl(0 0 1m {vdd*rsel} {trel} {vdd*rsel} {trel+100n} 0)
 rset   sset   settle 1k

@@ -18,8 +18,12 @@ set wr_singlescale
 set wr_vecnames
 wrdata gain.dat v(out)
 reset
-noise v(out) vsig dec 40 10 10k
+noise v(out) vsig dec 40 10 10k 1
 setplot noise1
 wrdata noise.dat onoise_spectrum
+
+* integrated contribution of every device and mechanism
+setplot noise2
+print all > summary.txt
 .endc
 .end

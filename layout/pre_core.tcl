@@ -28,7 +28,7 @@ set gate_push     0.40  ;# gate contact offset of narrow devices
 set narrow_w      0.50
 set res_space     0.40  ;# poly gap between resistor segments
 set cap_gap       1.00  ;# Metal5 gap between unit plates
-set cap_cover     50    ;# TopMetal1 width over a unit, percent
+set cap_cover     20    ;# TopMetal1 width over a unit, percent
 set tm1_strap     2.00
 set m5_strap      4.00
 set tm2_w         2.00
@@ -545,9 +545,11 @@ dict set trunk_x pre_out [expr {$row_x0 + $widest + 3.0}]
 # Capacitor array
 # ---------------------------------------------------------------------------
 # Units are grouped by their plates (top first, as in the schematic): C1
-# (in, x), C2 (pre_out, x) and Cinj (in, inj). C2 and Cinj take the four
-# places nearest the centre, C1 the next ones, and a ring of dummies with
-# both plates on the substrate net closes the array.
+# (in, x), C2 (pre_out, x) and Cinj (in, inj). C2 and Cinj share one row
+# at the centre, Cinj amid the C2 units; dummies with both plates on the
+# substrate net ring that block and fill a channel column from the block
+# up to the array's edge, which carries pre_out out. C1 takes the places
+# nearest the centre that are left, and a ring of dummies closes the array.
 set groups [dict create]
 set unit_w ""
 foreach device $caps {
@@ -581,20 +583,53 @@ for {set r 0} {$r < $inner_rows} {incr r} {
 }
 set places [lsort -real -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $places]]]
 
+# Feedback block: the upper centre row, C2 units either side of Cinj.
+# Units of one row face each other with the long sides of their TopMetal1,
+# 12 um apart; units of one column face with the short ends, 2.6 um apart,
+# which is why no C2 unit has Cinj or C1 above or below it.
+set half_c2 [expr {$count_c2 / 2}]
+set block [concat [lrange $c2_units 0 [expr {$half_c2 - 1}]] $cinj_units [lrange $c2_units $half_c2 end]]
+set block_row [lindex $places 0 1]
+set block_first [expr {($columns - [llength $block]) / 2 + 1}]
+set block_last [expr {$block_first + [llength $block] - 1}]
+set channel_column [expr {$block_first - 1}]
+if {$channel_column < 1 || $block_row < 2} {error "no room for the channel above the feedback block"}
+
 set plates [dict create]
 set unit_name [dict create]
-set index 0
-foreach {group units top_net bottom_net} [list \
-        c2 $c2_units pre_out x \
-        cinj $cinj_units in inj \
-        c1 $c1_units in x] {
-    foreach name $units {
-        lassign [lindex $places $index] distance r c
-        dict set plates "$r $c" [list $top_net $bottom_net]
-        dict set unit_name "$r $c" $name
-        incr index
-    }
+set index $block_first
+foreach name $block {
+    dict set plates "$block_row $index" [expr {$name in $cinj_units ? {in inj} : {pre_out x}}]
+    dict set unit_name "$block_row $index" $name
+    incr index
 }
+
+# Channel and ring of the block. The ring's lower corner on the side away
+# from the channel stays C1: the places run out there, and the lower row
+# of the ring reaches vss through the other corner.
+set reserved {}
+for {set r 1} {$r < $block_row} {incr r} {lappend reserved "$r $channel_column"}
+for {set c $block_first} {$c <= $block_last + 1} {incr c} {lappend reserved "[expr {$block_row - 1}] $c"}
+lappend reserved "$block_row $channel_column" "$block_row [expr {$block_last + 1}]"
+for {set c $channel_column} {$c <= $block_last} {incr c} {lappend reserved "[expr {$block_row + 1}] $c"}
+
+set free {}
+foreach place $places {
+    lassign $place distance r c
+    if {[dict exists $plates "$r $c"] || "$r $c" in $reserved} continue
+    lappend free "$r $c"
+}
+if {[llength $free] < $count_c1} {error "[llength $free] places left for $count_c1 C1 units"}
+foreach name $c1_units key [lrange $free 0 [expr {$count_c1 - 1}]] {
+    dict set plates $key {in x}
+    dict set unit_name $key $name
+}
+
+# Dummies under the pre_out TopMetal2: the channel, from the array's edge,
+# and the ring's row above the block.
+set shielded {}
+for {set r 0} {$r < $block_row} {incr r} {lappend shielded "$r $channel_column"}
+for {set c $block_first} {$c <= $block_last + 1} {incr c} {lappend shielded "[expr {$block_row - 1}] $c"}
 set array_rows [expr {$inner_rows + 2}]
 set array_columns [expr {$columns + 2}]
 for {set r 0} {$r < $array_rows} {incr r} {
@@ -606,6 +641,10 @@ for {set r 0} {$r < $array_rows} {incr r} {
     }
 }
 
+# The generator's TopMetal1 strip ends 0.2 um inside the MIM edge, and
+# Magic gives each um of the strip's ends about 22 aF to the unit's own
+# bottom plate. A strip a fifth as wide as the MIM keeps that at 0.11 fF
+# a unit.
 set cap [generate cap_cmim w [lindex $unit_w 0] l [lindex $unit_w 1] ccov $cap_cover]
 set plate_w [dict get $cap width]
 set cap_pitch [expr {$plate_w + $cap_gap}]
@@ -624,13 +663,6 @@ for {set c 1} {$c < $array_columns - 2} {incr c} {
     }
 }
 if {$x_column < 0} {error "no pair of x plates in the first inner row"}
-
-# pre_out runs down the array column that holds most C2 units.
-set spine_counts [dict create]
-foreach name $c2_units {
-    dict for {key value} $unit_name {if {$value eq $name} {dict incr spine_counts [lindex $key 1]}}
-}
-set spine_column [lindex [lsort -stride 2 -index 1 -integer -decreasing $spine_counts] 0]
 
 # Keep the pre_out column clear of the x jog.
 if {[dict get $trunk_x pre_out] < [gap_x $x_column] + $pre_out_clear} {
@@ -849,8 +881,8 @@ for {set r 0} {$r < $array_rows} {incr r} {
 # stays alone), TopMetal1 for the top plates. C2's top plates are joined on
 # TopMetal2 only. Straps stay out of the MIM area and are narrow, because
 # Magic counts a strap over the other plate's Metal5 as wiring capacitance;
-# only the pre_out column's TopMetal1 straps are wide, to shield x from the
-# TopMetal2 above them.
+# only the straps between dummies under the pre_out TopMetal2 are as wide
+# as a plate, so that they close the vss shield below it.
 set half_gap [expr {$cap_pitch / 2.0}]
 set m5_reach [expr {$cap_gap / 2.0 + 0.3}]
 set tm1_reach_x [expr {$half_gap - $tm1_half_x + 0.5}]
@@ -872,10 +904,10 @@ for {set r 0} {$r < $array_rows} {incr r} {
                 }
             }
             if {$top_net eq $other_top && $top_net ne "pre_out" && "inj" ni [list $bottom_net $other_bottom]} {
+                set width [expr {"$r $c" in $shielded && $key in $shielded ? $plate_w : $tm1_strap}]
                 if {$dc} {
-                    hwire metal6 [expr {$xc - $tm1_reach_x}] [expr {$xc + $tm1_reach_x}] $yc $tm1_strap
+                    hwire metal6 [expr {$xc - $tm1_reach_x}] [expr {$xc + $tm1_reach_x}] $yc $width
                 } else {
-                    set width [expr {$c == $spine_column ? $plate_w : $tm1_strap}]
                     vwire metal6 $xc [expr {$yc - $tm1_reach_y}] [expr {$yc + $tm1_reach_y}] $width
                 }
                 if {$top_net eq $substrate && $bottom_net eq $substrate && $other_bottom eq $substrate} {
@@ -886,38 +918,37 @@ for {set r 0} {$r < $array_rows} {incr r} {
     }
 }
 
-# Under the pre_out TopMetal2, C1's TopMetal1 covers whole plates, so that
-# the fringe of the TopMetal2 ends on in and not on x.
-set first_c2_row $array_rows
-dict for {key name} $unit_name {
-    if {$name in $c2_units && [lindex $key 1] == $spine_column} {
-        set first_c2_row [expr {min($first_c2_row, [lindex $key 0])}]
-    }
-}
-for {set r 1} {$r < $first_c2_row} {incr r} {
-    if {[lindex [dict get $plates "$r $spine_column"] 0] ne "in"} continue
-    set xc [unit_x $spine_column]
-    set yc [unit_y $r]
-    set half [expr {$plate_w / 2.0}]
-    paint_box metal6 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+# Shield under pre_out: the dummies' TopMetal1 covers whole plates
+set half [expr {$plate_w / 2.0}]
+foreach key $shielded {
+    lassign $key r c
+    paint_box metal6 [expr {[unit_x $c] - $half}] [expr {[unit_y $r] - $half}] \
+        [expr {[unit_x $c] + $half}] [expr {[unit_y $r] + $half}]
 }
 
-# Cinj's top plate joins a C1 neighbour on TopMetal2 rather than by a
-# TopMetal1 strap over its own inj margin.
+# Along the channel the shield reaches 1 um into the neighbours' MIM, over
+# their x margins, which the TopMetal2's fringe would reach otherwise.
+set reach [expr {$half + $cap_gap + 0.6 + 1.0}]
+for {set r 1} {$r < $block_row} {incr r} {
+    foreach side {-1 1} {
+        if {"$r [expr {$channel_column + $side}]" in $shielded} continue
+        set xc [unit_x $channel_column]
+        set low [expr {[unit_y $r] - $half_gap}]
+        if {"[expr {$r + 1}] [expr {$channel_column + $side}]" in $shielded} {set low [unit_y [expr {$r + 1}]]}
+        paint_box metal6 [expr {$xc + $side * $half}] $low [expr {$xc + $side * $reach}] [expr {[unit_y $r] + $half_gap}]
+    }
+}
+
+# Cinj's top plate joins the C1 unit below the ring on TopMetal2, over the
+# ring's dummy rather than by a TopMetal1 strap over its own inj margin.
 dict for {key name} $unit_name {
     if {$name ni $cinj_units} continue
     lassign $key r c
-    foreach {dr dc} {0 1 0 -1 1 0 -1 0} {
-        set other "[expr {$r + $dr}] [expr {$c + $dc}]"
-        if {[lindex [dict get $plates $other] 0] ne "in" || [lindex [dict get $plates $other] 1] ne "x"} continue
-        set x2 [unit_x [expr {$c + $dc}]]
-        set y2 [unit_y [expr {$r + $dr}]]
-        cut via6 [unit_x $c] [unit_y $r] 1.9
-        cut via6 $x2 $y2 1.9
-        paint_box metal7 [expr {min([unit_x $c], $x2) - $tm2_w / 2}] [expr {min([unit_y $r], $y2) - $tm2_w / 2}] \
-            [expr {max([unit_x $c], $x2) + $tm2_w / 2}] [expr {max([unit_y $r], $y2) + $tm2_w / 2}]
-        break
-    }
+    set below "[expr {$r + 2}] $c"
+    if {[dict get $plates $below] ne {in x}} {error "no C1 unit below the ring under $name"}
+    cut via6 [unit_x $c] [unit_y $r] 1.9
+    cut via6 [unit_x $c] [unit_y [expr {$r + 2}]] 1.9
+    vwire metal7 [unit_x $c] [expr {[unit_y [expr {$r + 2}]] - $tm2_w / 2}] [expr {[unit_y $r] + $tm2_w / 2}] $tm2_w
 }
 
 # ---------------------------------------------------------------------------
@@ -939,7 +970,8 @@ foreach {net column jog target_x target_y} [list \
 }
 
 # pre_out: Metal4 column down to a stack above the ring, then TopMetal2
-# along one column of the array to the C2 units.
+# down the channel and along the ring's upper row, with a drop to each C2
+# unit. The TopMetal2 crosses x only at the C2 units' own margins.
 set column_pre [dict get $trunk_x pre_out]
 lassign [dict get $trunk_span pre_out] bottom upper
 dict set trunk_span pre_out [list $stack_y $upper]
@@ -949,18 +981,36 @@ cut via5 $column_pre $stack_y 0.62
 paint_box metal6 [expr {$column_pre - 1.2}] [expr {$stack_y - 1.2}] [expr {$column_pre + 1.2}] [expr {$stack_y + 3.8}]
 set tm2_y [expr {$stack_y + 2.6}]
 cut via6 $column_pre $tm2_y 1.9
-set spine_x [unit_x $spine_column]
-hwire metal7 [expr {min($column_pre, $spine_x) - $tm2_w / 2}] [expr {max($column_pre, $spine_x) + $tm2_w / 2}] $tm2_y $tm2_w
-set lowest $tm2_y
+set channel_x [unit_x $channel_column]
+set ring_y [unit_y [expr {$block_row - 1}]]
+hwire metal7 [expr {min($column_pre, $channel_x) - $tm2_w / 2}] [expr {max($column_pre, $channel_x) + $tm2_w / 2}] $tm2_y $tm2_w
+vwire metal7 $channel_x [expr {$ring_y - $tm2_w / 2}] [expr {$tm2_y + $tm2_w / 2}] $tm2_w
+set farthest $channel_x
 dict for {key name} $unit_name {
     if {$name ni $c2_units} continue
     lassign $key r c
-    set yc [unit_y $r]
-    set lowest [expr {min($lowest, $yc)}]
-    hwire metal7 [expr {min([unit_x $c], $spine_x) - $tm2_w / 2}] [expr {max([unit_x $c], $spine_x) + $tm2_w / 2}] $yc $tm2_w
-    cut via6 [unit_x $c] $yc 1.9
+    set farthest [expr {max($farthest, [unit_x $c])}]
+    vwire metal7 [unit_x $c] [expr {[unit_y $r] - $tm2_w / 2}] [expr {$ring_y + $tm2_w / 2}] $tm2_w
+    cut via6 [unit_x $c] [unit_y $r] 1.9
 }
-vwire metal7 $spine_x [expr {$lowest - $tm2_w / 2}] [expr {$tm2_y + $tm2_w / 2}] $tm2_w
+hwire metal7 [expr {$channel_x - $tm2_w / 2}] [expr {$farthest + $tm2_w / 2}] $ring_y $tm2_w
+
+# C2's bottom plates: each run of C2 units joins the C1 unit below the ring
+# on Metal4, under the ring's dummy. Links and inj keep to the left part of
+# their plates, away from the TopMetal1 and TopMetal2 in the centre.
+set link_dx -4.5
+dict for {key name} $unit_name {
+    if {$name ni $c2_units} continue
+    lassign $key r c
+    if {[lindex [dict get $plates "$r [expr {$c - 1}]"] 0] eq "pre_out"} continue
+    if {[lindex [dict get $plates "[expr {$r + 2}] $c"] 1] ne "x"} {error "no x plate below the ring under $name"}
+    set link_x [expr {[unit_x $c] + $link_dx}]
+    set top_y [expr {[unit_y $r] - $plate_w / 2.0 + 0.30}]
+    set end_y [expr {[unit_y [expr {$r + 2}]] + $plate_w / 2.0 - 0.30}]
+    cut via4 $link_x $top_y
+    cut via4 $link_x $end_y
+    vwire metal4 $link_x [expr {$end_y - $via_end}] [expr {$top_y + $via_end}] $trunk_w
+}
 
 # inj: Metal4 from the Cinj plate's lower edge down the column, out below
 # the ring. in: TopMetal2 from a C1 unit of the last inner row, well apart.
@@ -969,7 +1019,7 @@ set inj_column -1
 dict for {key name} $unit_name {
     if {$name in $cinj_units} {lassign $key inj_row inj_column}
 }
-set inj_x [unit_x $inj_column]
+set inj_x [expr {[unit_x $inj_column] + $link_dx}]
 set inj_y [expr {[unit_y $inj_row] - $plate_w / 2.0 + 0.30}]
 cut via4 $inj_x $inj_y
 vwire metal4 $inj_x [expr {$array_bottom - 4.0}] [expr {$inj_y + $via_end}] $trunk_w

@@ -308,3 +308,14 @@ def settle_time(t, v, reference, band, t_stop):
         return float(t_stop)
     e0, e1 = error[last], error[last + 1]
     return float(times[last] + (times[last + 1] - times[last]) * (e0 - band) / (e0 - e1))
+
+
+def largest_excursion(t, v):
+    """Largest |v - v(t0)| over the record, with the time it occurs."""
+    t = _scale(t, "time", positive=False)
+    v = _vector(v, t.size, "signal", dtype=float)
+    if t.size < 2:
+        raise MeasureError("the record holds under two samples")
+    deviation = np.abs(v - v[0])
+    index = int(np.argmax(deviation))
+    return float(deviation[index]), float(t[index])

@@ -15,11 +15,14 @@ import re
 import numpy as np
 
 from orpfe.measure import (MeasureError, cutoff, gain_at, integrate_psd, loop_gain_tian,
-                           phase_margin, settle_time, sine_amplitude, step_extrapolated)
+                           largest_excursion, phase_margin, settle_time, sine_amplitude,
+                           step_extrapolated)
 from orpfe.wrdata import WrdataError, read_wrdata
 
 
 TIAN_VECTORS = ("ac1.v(loop_x)", "ac1.i(vloop)", "ac2.v(loop_x)", "ac2.i(vloop)")
+CHANNEL_TIAN_VECTORS = ("ac1.v(xch.pre_out)", "ac1.i(v.xch.vloop)",
+                        "ac2.v(xch.pre_out)", "ac2.i(v.xch.vloop)")
 
 
 def _require(vectors, names, path):
@@ -29,12 +32,36 @@ def _require(vectors, names, path):
     return [vectors[name] for name in names]
 
 
-def post_pm(path):
+def post_pm(path, names=TIAN_VECTORS):
     vectors = read_wrdata(path)
     frequency = next(iter(vectors.values()))
-    v1, i1, v2, i2 = _require(vectors, TIAN_VECTORS, path)
+    v1, i1, v2, i2 = _require(vectors, names, path)
     pm, ugf = phase_margin(frequency, loop_gain_tian(v1, i1, v2, i2))
     return [("pm_deg", pm), ("ugf_hz", ugf)]
+
+
+def post_pm_channel(path):
+    """Tian's probe inside the opened channel (benches/channel_open.inc)."""
+    return post_pm(path, CHANNEL_TIAN_VECTORS)
+
+
+def post_return(path):
+    """Return loop broken in series with a gate, at both ends of the vc range.
+
+    The injection drives the gate against the filter output vg, so the
+    return ratio is -v(vg)/v(gate). The worse margin of the two is pm_deg.
+    """
+    vectors = read_wrdata(path)
+    frequency = next(iter(vectors.values()))
+    figures = []
+    for label, run in (("lo", "ac1"), ("hi", "ac2")):
+        back, gate = _require(vectors, [f"{run}.v(xch.vg)", f"{run}.v(xch.gate)"], path)
+        if np.any(gate == 0):
+            raise MeasureError(f"{path}: no injection at the gate in {run}")
+        pm, ugf = phase_margin(frequency, -back / gate)
+        figures += [(f"pm_{label}_deg", pm), (f"ugf_{label}_hz", ugf)]
+    figures.append(("pm_deg", min(figures[0][1], figures[2][1])))
+    return figures
 
 
 def _scale_of(vectors):
@@ -76,8 +103,57 @@ def post_fl50(path):
     return [("fl_hz", cutoff(frequency, response, "low", midband))]
 
 
-def post_noise(noise_path, gain_path):
-    """Output noise from 10 Hz to 10 kHz over the gain at 1 kHz, in uV."""
+NOISE_GROUPS = (
+    ("return", lambda name: ".xgcr." in name),
+    ("shot", lambda name: name.endswith("_igig")),
+    ("ota", lambda name: ".xpre." in name),
+    ("electrode", lambda name: name.startswith("relec")),
+)
+
+
+def noise_groups(path):
+    """Integrated output noise of each group from ngspice's noise summary.
+
+    The summary lists onoise_total_NAME for every device and mechanism. Only
+    leaves are summed (a name that no longer name extends), so that a
+    device's total and its mechanisms are not counted twice. The first group
+    whose test a leaf meets takes it: the return's devices, then every gate
+    current (_igig, the shot noise of tunnelling), then the core, then the
+    electrode; the rest is 'other'. Returns rms volts by group and the total.
+    """
+    pattern = re.compile(r"^onoise_total(?:_(\S+))?\s*=\s*(\S+)$")
+    totals, overall = {}, None
+    with open(path) as handle:
+        for line in handle:
+            m = pattern.match(line.strip())
+            if not m:
+                continue
+            value = float(m.group(2))
+            if m.group(1) is None:
+                overall = value
+            else:
+                totals[m.group(1)] = value
+    if overall is None or not totals:
+        raise MeasureError(f"{path}: no noise summary")
+    names = sorted(totals)
+    leaves = [n for n in names if not any(o.startswith(n + "_") for o in names)]
+    power = {label: 0.0 for label, _ in NOISE_GROUPS}
+    power["other"] = 0.0
+    for name in leaves:
+        label = next((g for g, test in NOISE_GROUPS if test(name)), "other")
+        power[label] += totals[name] ** 2
+    summed = np.sqrt(sum(power.values()))
+    if abs(summed - overall) > 0.02 * overall:
+        raise MeasureError(f"{path}: the groups give {summed:.4g} V against a total of {overall:.4g} V")
+    return {label: float(np.sqrt(p)) for label, p in power.items()}, overall
+
+
+def post_noise(noise_path, gain_path, summary_path=None):
+    """Output noise from 10 Hz to 10 kHz over the gain at 1 kHz, in uV.
+
+    With the noise summary, the input-referred share of each group follows
+    (root of its power over the gain).
+    """
     noise = read_wrdata(noise_path)
     (density,) = _require(noise, ["onoise_spectrum"], noise_path)
     gain = read_wrdata(gain_path)
@@ -88,7 +164,11 @@ def post_noise(noise_path, gain_path):
     if midband <= 0:
         raise MeasureError(f"{gain_path}: zero gain")
     total = integrate_psd(_scale_of(noise), density, 10.0, 1e4)
-    return [("irn_uv", 1e6 * total / midband), ("onoise_uv", 1e6 * total)]
+    figures = [("irn_uv", 1e6 * total / midband), ("onoise_uv", 1e6 * total)]
+    if summary_path is not None:
+        groups, _ = noise_groups(summary_path)
+        figures += [(f"irn_{label}_uv", 1e6 * value / midband) for label, value in groups.items()]
+    return figures
 
 
 def drawn_units(netlist, prefix):
@@ -155,8 +235,38 @@ def post_startup(path):
     return [("settle_ms", 1e3 * settled), ("gain_db", 20.0 * np.log10(vout / vin))]
 
 
+def post_wait(path, netlist="circuits/pre_core.sp"):
+    """Test-mode gain from the pulse pin to the bus against Cinj/C2 (gain 1)."""
+    vectors = read_wrdata(path)
+    out, pulse = _require(vectors, ["v(out)", "v(pset)"], path)
+    if np.size(out) != 1:
+        raise MeasureError(f"{path}: expected the gain at one frequency")
+    swing = complex(np.ravel(pulse)[0])
+    if abs(swing) == 0:
+        raise MeasureError(f"{path}: no drive at the pulse pin")
+    gain = complex(np.ravel(out)[0]) / swing
+    expected = -drawn_units(netlist, "cinj") / drawn_units(netlist, "c2_")
+    return [("err_pct", 100.0 * (gain.real - expected) / expected)]
+
+
+QUIET_LENGTH = 2.0
+
+
+def post_quiet(path):
+    """Largest drift of the bus from its starting value, in mV."""
+    vectors = read_wrdata(path)
+    time = _scale_of(vectors)
+    (out,) = _require(vectors, ["v(out)"], path)
+    if time[-1] < QUIET_LENGTH * (1 - 1e-6):
+        raise MeasureError(f"{path}: the record ends at {time[-1]} s, before {QUIET_LENGTH} s")
+    drift, when = largest_excursion(time, out)
+    return [("drift_mv", 1e3 * drift), ("drift_at_s", when)]
+
+
 KINDS = {
     "pm": post_pm,
+    "pm_channel": post_pm_channel,
+    "return": post_return,
     "ac": post_ac,
     "fl": post_fl,
     "fl50": post_fl50,
@@ -164,6 +274,8 @@ KINDS = {
     "step": post_step,
     "tran": post_tran,
     "startup": post_startup,
+    "quiet": post_quiet,
+    "wait": post_wait,
 }
 
 

@@ -231,3 +231,121 @@ def test_startup_bad_input(tmp_path):
     path.write_text("time v(out) v(src)\n0 0.6 0.6\n")
     with pytest.raises(WrdataError):
         post.post_startup(str(path))
+
+
+# ---------------------------------------------------------------------------
+# noise summary: integrated contributions by group
+# ---------------------------------------------------------------------------
+
+def summary_file(tmp_path, entries, total):
+    lines = [f"onoise_total = {total}"] + [f"onoise_total_{n} = {v}" for n, v in entries]
+    path = tmp_path / "summary.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_noise_groups(tmp_path):
+    entries = [("n.xch.xgcr.xret.nsg13_hv_pmos", 5.0), ("n.xch.xgcr.xret.nsg13_hv_pmos_idid", 3.0),
+               ("n.xch.xgcr.xret.nsg13_hv_pmos_flicker", 4.0),
+               ("n.xch.xpre.x81.nsg13_lv_pmos", np.sqrt(13.0)),
+               ("n.xch.xpre.x81.nsg13_lv_pmos_flicker", 3.0), ("n.xch.xpre.x81.nsg13_lv_pmos_igig", 2.0),
+               ("relec", 1.0), ("relec_thermal", 1.0), ("n.xch.xs2.xota.xm1.nsg13_lv_nmos", 1.0)]
+    total = np.sqrt(25 + 9 + 4 + 1 + 1)
+    groups, overall = post.noise_groups(summary_file(tmp_path, entries, total))
+    assert overall == pytest.approx(total)
+    assert groups["return"] == pytest.approx(5.0)
+    assert groups["ota"] == pytest.approx(3.0)
+    assert groups["shot"] == pytest.approx(2.0)
+    assert groups["electrode"] == pytest.approx(1.0)
+    assert groups["other"] == pytest.approx(1.0)
+
+
+def test_noise_groups_must_add_up(tmp_path):
+    with pytest.raises(MeasureError):
+        post.noise_groups(summary_file(tmp_path, [("relec", 1.0)], 2.0))
+    path = tmp_path / "empty.txt"
+    path.write_text("nothing here\n")
+    with pytest.raises(MeasureError):
+        post.noise_groups(str(path))
+
+
+# ---------------------------------------------------------------------------
+# return: loop broken in series with the sink's gate, both vc ends
+# ---------------------------------------------------------------------------
+
+def loop(f, dc, pole1, pole2):
+    s = 1j * f
+    return dc / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def return_file(tmp_path, first, second):
+    f = np.logspace(-9, 3, 241)
+    gate = np.ones(f.size, dtype=complex)
+    vectors = {}
+    for run, T in (("ac1", first), ("ac2", second)):
+        vectors[f"{run}.v(xch.vg)"] = -T(f) * gate
+        vectors[f"{run}.v(xch.gate)"] = gate
+    return write(tmp_path / "ret.dat", "frequency", f, vectors)
+
+
+def two_pole_margin(dc, pole1, pole2):
+    # unity crossing of dc/((1+jf/p1)(1+jf/p2)) found numerically
+    f = np.logspace(-9, 3, 200001)
+    T = loop(f, dc, pole1, pole2)
+    k = np.argmin(np.abs(np.abs(T) - 1))
+    return 180 + np.degrees(np.angle(T[k]))
+
+
+def test_return_margins_both_orders(tmp_path):
+    good = lambda f: loop(f, 1e6, 1e-7, 10.0)    # crossing 0.1 Hz, far below 10 Hz
+    poor = lambda f: loop(f, 1e6, 1e-7, 0.1)     # second pole near the crossing
+    for first, second, worst in ((good, poor, "hi"), (poor, good, "lo")):
+        got = dict(post.post_return(return_file(tmp_path, first, second)))
+        assert got["pm_deg"] == pytest.approx(got[f"pm_{worst}_deg"])
+        assert got["pm_deg"] == pytest.approx(two_pole_margin(1e6, 1e-7, 0.1), abs=0.5)
+        assert max(got["pm_lo_deg"], got["pm_hi_deg"]) == pytest.approx(
+            two_pole_margin(1e6, 1e-7, 10.0), abs=0.5)
+
+
+def test_return_positive_feedback_fails(tmp_path):
+    flipped = lambda f: -loop(f, 1e6, 1e-7, 10.0)
+    with pytest.raises(MeasureError):
+        post.post_return(return_file(tmp_path, flipped, flipped))
+
+
+# ---------------------------------------------------------------------------
+# quiet and wait
+# ---------------------------------------------------------------------------
+
+def quiet_file(tmp_path, bump, stop=2.0):
+    t = np.linspace(0, stop, 2001)
+    out = 0.605 + bump * np.exp(-((t - 0.7) / 0.05) ** 2)
+    return write(tmp_path / "quiet.dat", "time", t, {"v(out)": out})
+
+
+@pytest.mark.parametrize("bump", [0.5e-3, -2e-3])
+def test_quiet(tmp_path, bump):
+    got = dict(post.post_quiet(quiet_file(tmp_path, bump)))
+    assert got["drift_mv"] == pytest.approx(1e3 * abs(bump), rel=1e-3)
+    assert got["drift_at_s"] == pytest.approx(0.7, abs=2e-3)
+
+
+def test_quiet_short_run(tmp_path):
+    with pytest.raises(MeasureError):
+        post.post_quiet(quiet_file(tmp_path, 1e-3, stop=1.0))
+
+
+def wait_file(tmp_path, gain):
+    return write(tmp_path / "wait.dat", "frequency", np.array([1e3]),
+                 {"v(out)": np.array([gain + 0j]), "v(pset)": np.array([1 + 0j])})
+
+
+def test_wait(tmp_path):
+    got = dict(post.post_wait(wait_file(tmp_path, -1 / 3 * 1.02), netlist(tmp_path, 1, 3)))
+    assert got["err_pct"] == pytest.approx(2.0, abs=1e-6)
+    got = dict(post.post_wait(wait_file(tmp_path, +1 / 3), netlist(tmp_path, 1, 3)))
+    assert got["err_pct"] == pytest.approx(-200.0, abs=1e-6)
+    undriven = write(tmp_path / "w0.dat", "frequency", np.array([1e3]),
+                     {"v(out)": np.array([0.3 + 0j]), "v(pset)": np.array([0j])})
+    with pytest.raises(MeasureError):
+        post.post_wait(undriven, netlist(tmp_path, 1, 3))

@@ -30,12 +30,24 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"error|no such vector|timestep too small", re.I)
 
 
+# Crossings of the specification's ranges that the sign-off corners leave
+# out, run once outside CI (make crossings).
+CROSSINGS = [
+    {"name": "fast_hot_low", "process": "ff", "vdd": 1.08, "temp": 70,
+     "res": "bcs", "cap": "bcs", "hbt": "bcs", "params": {"vref": 0.54}},
+    {"name": "ss_bcs", "process": "ss", "vdd": 1.08, "temp": 70,
+     "res": "bcs", "cap": "bcs", "hbt": "bcs", "params": {"vref": 0.54}},
+    {"name": "ff_wcs", "process": "ff", "vdd": 1.32, "temp": 0,
+     "res": "wcs", "cap": "wcs", "hbt": "wcs", "params": {"vref": 0.66}},
+]
+
+
 def corner_of(name):
     limits = tomllib.loads((ROOT / "signoff/orpfe.limits.toml").read_text())
-    for corner in limits["corner"]:
+    for corner in limits["corner"] + CROSSINGS:
         if corner["name"] == name:
             return corner
-    raise SystemExit(f"review: no corner {name} in the limits")
+    raise SystemExit(f"review: no corner {name} in the limits or the crossings")
 
 
 def signoff_options():

@@ -11,7 +11,7 @@ vdd     vdd     0       {vdd}
 vddb    vddb    0       {vdd}
 iref    vddb    ibias   dc 1u
 
-xbias   vddb 0 ibias pre s2 buf aux bias
+xbias   vddb 0 ibias pre s2 buf aux vddb bias
 
 * ---------------------------------------------------------------------------
 * Block reference diodes
@@ -30,7 +30,7 @@ xlaux   ldaux   ldaux   vdd   vdd   sg13_lv_pmos w=1u l=4u
 * ---------------------------------------------------------------------------
 vddr    vddr    0       {vdd}
 irefr   vddr    ibr     dc 1u
-xbiasr  vddr 0 ibr pr s2r bufr auxr bias
+xbiasr  vddr 0 ibr pr s2r bufr auxr vddr bias
 vdrop   vddr    top     dc 0.4
 vfpre   top     pr      dc 0
 vfs2    top     s2r     dc 0
@@ -42,7 +42,7 @@ vfaux   top     auxr    dc 0
 * ---------------------------------------------------------------------------
 vddc    vddc    0       {vdd}
 irefc   vddc    ibc     dc 1u
-xbiasc  vddc 0 ibc prc s2c bufc auxc bias
+xbiasc  vddc 0 ibc prc s2c bufc auxc vddc bias
 vcpre   ldcpre  prc     dc 0
 vcs2    ldcs2   s2c     dc 0
 vcaux   ldcaux  auxc    dc 0
