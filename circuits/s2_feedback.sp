@@ -33,15 +33,17 @@ xc4_6  out   y     cap_cmim w=12.9u l=12.9u
 xc4_7  out   y     cap_cmim w=12.9u l=12.9u
 xc4_8  out   y     cap_cmim w=12.9u l=12.9u
 xc4_9  out   y     cap_cmim w=12.9u l=12.9u
-* c3, 10 units from y to vref
-xc3_0  y     vref  cap_cmim w=12.9u l=12.9u
-xc3_1  y     vref  cap_cmim w=12.9u l=12.9u
-xc3_2  y     vref  cap_cmim w=12.9u l=12.9u
-xc3_3  y     vref  cap_cmim w=12.9u l=12.9u
-xc3_4  y     vref  cap_cmim w=12.9u l=12.9u
-xc3_5  y     vref  cap_cmim w=12.9u l=12.9u
-xc3_6  y     vref  cap_cmim w=12.9u l=12.9u
-xc3_7  y     vref  cap_cmim w=12.9u l=12.9u
-xc3_8  y     vref  cap_cmim w=12.9u l=12.9u
-xc3_9  y     vref  cap_cmim w=12.9u l=12.9u
+* c3, 10 units from y to vref, top plates on vref
+* At gain high y is held by the shelf pair alone, 3e12 Ohm at slow_cold, and
+* ten 55 mOhm top-plate resistors there stop the operating point converging.
+xc3_0  vref  y     cap_cmim w=12.9u l=12.9u
+xc3_1  vref  y     cap_cmim w=12.9u l=12.9u
+xc3_2  vref  y     cap_cmim w=12.9u l=12.9u
+xc3_3  vref  y     cap_cmim w=12.9u l=12.9u
+xc3_4  vref  y     cap_cmim w=12.9u l=12.9u
+xc3_5  vref  y     cap_cmim w=12.9u l=12.9u
+xc3_6  vref  y     cap_cmim w=12.9u l=12.9u
+xc3_7  vref  y     cap_cmim w=12.9u l=12.9u
+xc3_8  vref  y     cap_cmim w=12.9u l=12.9u
+xc3_9  vref  y     cap_cmim w=12.9u l=12.9u
 .ends s2_feedback

@@ -191,3 +191,148 @@ drain) and 2.6 uV from the 20 pA sink. The core alone gives 7.83 uV at tt.
   cut-off lies near 1 kHz was then judged against a gain it had already
   lost, and a 300 Hz cut-off read as 276 Hz. The edges are now read 3 dB
   below the peak of the response, and a test holds it.
+
+6. Gate-current return, second design
+=====================================
+
+The first return (a PI servo with a proportional gain of 14 behind an rs,
+cs low-pass of about 350 s) had two integrators around the crossing, so
+its loop rang with periods near 20 s, and it needed 30 to 100 s to start.
+The return is now a unity-gain PI stage whose output reaches the sink's
+gate through an attenuator (rs, cc = 68 fF, cs = 20 pF). Above 1/(rs cc)
+the attenuator passes 1/300 of the servo's output, so the loop crosses
+with one integrator. A start-up pin (settle) turns the servo into a gm-C
+integrator into cs with a zero from rz, bypasses rs and parks the PI input
+at vref, so the sink finds the gate current within milliseconds and cf
+already holds the integral state when settle falls.
+
+* The first cut of the settle mode only bypassed rs. pre_out then came back
+  at the slew of the PI integrator through ri (a saturated pseudo-resistor
+  pair, about 1 V/s), 250 ms at tt, because cf had to charge to vg - vref
+  through ri. Parking vn at vref and using cs as the integrating capacitor
+  removed the wait (startup bench, settled in 2 ms at tt).
+* The loop gain of the return is measured by benches/pm_ret.sp, broken in
+  series with the sink's gate (``make sim BENCH=pm_ret CORNER=tt``):
+  79 degrees with the crossing at 0.32 Hz at vc = 0 V, and 93 degrees at
+  8 mHz at vc = 0.3 V.
+* The thick-oxide sink is kept. An lv sink on x draws gate current into
+  vg, which rs cannot carry at slow_cold (Section 1.3), and an lv NMOS sink
+  leaks tens of pA at Vgs = 0. The datasheet states the exception.
+
+7. Operating points from a power-on run
+=======================================
+
+Newton iteration from generic starting values fails on the return's
+exponential sink at every corner, and the typical solution moved along the
+rails did not serve the slow corners. Every channel deck now powers the
+channel up from zero (uic, supplies ramped over 1 ms, settle high to
+21 ms, 25 ms in all) and starts its operating point from the node voltages
+at the end of that run, at its own corner and mismatch sample
+(benches/power_on.inc and benches/nodesets.inc, written by
+tools/nodesets.py). No gmin stepping, rshunt or gshunt is used. Failures
+met on the way:
+
+* ngspice applies nodesets at the start of a uic transient too. Nodesets
+  at their final values made the power-on run stop with a time step too
+  small at 1.3 ms, so every starting value is a parameter that is 0 during
+  the power-on run.
+* ngspice joins every .nodeset line into one, which fails as a syntax
+  error past about 6000 characters (113 nodes failed, 104 ran). Controls,
+  inverters and resistor-chain taps are left out, which leaves 72 nodes.
+* The pulse pin at 200 mV from t = 0, with the supplies still at zero,
+  left the slow_cold power-on unsettled (x at 0.48 V, vg at 0.86 V). The
+  pulse pin now follows the supply ramp.
+* The electrode's sine running during the power-on run gave starting
+  values taken mid-swing, and the transient benches then found no
+  operating point. The sine is off in that run.
+* The extracted core keeps its inner net names with '_' for the
+  hierarchy, so the starting values of the core's inner nodes use those
+  names, and the channel decks no longer run on the schematic core.
+* Open: at slow_cold the operating point still fails after a good
+  power-on run (x at vref, vg at 0.178 V). Newton goes to NaN on every
+  node. Attempts recorded: the servo's nodes alone from the run; every
+  named node from the run; abstol of 1e-13, 1e-14 and 1e-16 (the last
+  makes the power-on run take over 8 minutes); itl1 of 20000; a 200 ms
+  power-on run; the return's sink gate and the control's vcb held by
+  sources. None converged. The rows of every channel bench at slow_cold stand
+  in the pending list.
+
+8. Solver resolution in long transients
+=======================================
+
+The quiet run (benches/quiet.sp) starts at the operating point with no
+input and runs for 2 s. At tt the bus moved by 36.5 mV within 34 ms and
+came back over 0.5 s (``make sim BENCH=quiet CORNER=tt`` with a 5 ms
+maximum step), and by 91 mV with a 20 ms maximum step. Both come from
+ngspice's default abstol of 1 pA: the operating point satisfies KCL at x
+only to about 1 pA, which C2 integrates at 1.3 V/s until the servo takes
+it out. With abstol at 1e-14 or 1e-15 the operating point converged but a
+0.2 s transient did not finish in 10 minutes. The loop itself is stable
+by its measured margin (Section 6). The quiet row is unmet and listed.
+
+9. Noise with C1 = 300 units
+============================
+
+C1 went from 200 to 300 units and C2 from 2 to 3, which lowers every
+current noise into x, referred through C1, by a third. The noise bench
+gives 6.46 uV at tt on the extracted core (``make sim BENCH=noise
+CORNER=tt``), against 7.87 uV before. ngspice's noise summary splits it
+into the return's devices (1.74 uV), the gate-current noise of every
+device (1.23 uV), the rest of the core (5.89 uV, mostly the input pair's
+flicker noise), the electrode (1.28 uV) and the rest of the channel
+(0.93 uV). The electrode's 1 nF against the larger C1 costs 0.6 dB of
+gain, which leaves 39.3 dB at tt.
+
+10. Control range
+=================
+
+vc drove the follower sinks' gate directly, so the lowest setting moved
+with the sink's threshold: 2.8 Hz at tt and 35.6 Hz at fast for the same
+vc. The control block (circuits/vctl.sp) now holds a 64-unit replica of
+one pseudo-resistor half at a reference current that vc steers from 1/100
+of a 5 nA tail (vc = 0 V) to the whole tail (0.25 V and above), and the
+resistance follows from 2kT/q over the unit current. The review deck
+prs_rf (``python3 tools/review.py --corner CORNER prs_rf``) gave the
+following, with C2 at its corner.
+
+==========  =============  ===============  =============
+Corner      fl at 0 V      fl at 0.0875 V   fl at 0.3 V
+==========  =============  ===============  =============
+tt          3.17 Hz        49.7 Hz          315 Hz
+slow        2.08 Hz        28.0 Hz          249 Hz
+fast        3.00 Hz        78.2 Hz          389 Hz
+slow_cold   3.18 Hz        60.1 Hz          308 Hz
+==========  =============  ===============  =============
+
+* A thin-oxide follower sink leaked about 1 nA at Vgs = 0 at ff and 70 C,
+  which held the resistance below the low end; the sinks are thick oxide.
+* A single long device for the 25 nA bias output moved from 40 to 62 nA
+  over the corners; ten units in series hold 24.3 to 25.8 nA.
+* The low end must be exactly 0 V: near it 10 mV of vc moves the
+  resistance by about 35 %.
+* Under mismatch (30 fixed seeds, MOS only, in a copy of the review deck
+  outside the project) the 50 Hz setting spreads by 7.9 % sigma.
+* Crossings run with copies of prs_rf outside the project: ff at 1.08 V and
+  70 C gives 0.99 Hz (bcs) at the low end and 290 Hz at the high end; ss
+  with bcs passives at 0 C gives the worst low end, 4.04 Hz; slow gives
+  the worst high end, 249 Hz. At ff, 1.08 V and 70 C the low end is 3.2
+  times the typical resistance, from about 40 pA of gate current in the
+  replica, which raises the return's loop gain there.
+
+11. Drawn core
+==============
+
+layout/pre_core.tcl draws the core from the kit's Magic generators and
+reads every size from the schematic files when it runs, so a resized
+device needs no edit of the script. ``signoff run signoff/pre_core.toml``
+gave DRC zero, an LVS match and the planted fault caught by lvs; the core
+is 301 x 434 um.
+
+* Magic's bent rppd leaves its last segment open when the segment count is
+  even. Resistors are drawn as b + 1 straight segments of 5.41 um in
+  series (28.82 kOhm against 28.85 kOhm for the bent device).
+* The first extraction had 11.6 fF from in to pre_out, where pre_out ran
+  on TopMetal2 over the in plates of the array. In test mode node in
+  floats on C1, so that capacitance adds to C2 and moves the test step by
+  about 1.5 %. x to pre_out outside C2 was 2.05 fF, mostly the fringe of
+  the C2 plates.

@@ -151,3 +151,106 @@ a row of the project's own configuration.
      - Rule for the channel logic: iso must be released within the clocks
        that the datasheet requires after a load, at least 10 cycles.
      - Not yet run; the logic is not built (pending).
+
+3. Review of the start-up, return and control changes
+=====================================================
+
+The measurements before the change, and one review of the changed plan by
+a reviewer who saw only the specification and that plan, gave the cases
+below. Figures are from ``make sim`` runs (``signoff sim``) of the named
+bench at the named corner on the extracted core, unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+   * - 1
+     - Start-up took 30 to 100 s: cs started empty and vg climbed through
+       rs at 4 to 17 mV/s.
+     - serious
+     - settle pin: the servo becomes a gm-C integrator into cs, rs is
+       bypassed and the PI input parked at vref, for 20 ms after the supply.
+     - Row startup: 1.98 ms at tt, 5.6 ms at slow, 1.06 ms at fast,
+       1.09 ms at slow_cold (schematic core, before the core was drawn).
+   * - 2
+     - No operating point at slow and slow_cold from the typical starting
+       values.
+     - serious
+     - Every deck powers the channel up and starts its operating point
+       from the end of that run (design notes, Section 7).
+     - ac converges at tt, slow and fast. slow_cold still fails after a
+       good power-on run; listed with its attempts.
+   * - 3
+     - Noise had no margin, 7.87 uV at tt against 8 uV.
+     - serious
+     - C1 of 300 units and C2 of 3.
+     - noise: 6.46 uV at tt, with the groups printed.
+   * - 4
+     - The low end of the control range moved with the corner (35.6 Hz
+       at fast).
+     - serious
+     - Replica-based control block, vc range 0 to 0.3 V.
+     - prs_rf at the four corners: 2.1 to 3.2 Hz at 0 V, 249 to 389 Hz at
+       0.3 V; fl at tt 3.24 and 318 Hz.
+   * - 5
+     - The return's own loop was never judged; the bus rang at 20 s
+       periods.
+     - serious
+     - Attenuating filter behind a unity-gain PI stage, one integrator at
+       the crossing. Row pm_return, broken at the sink's gate.
+     - pm_ret at tt: 79 deg at 0.32 Hz (vc = 0 V), 93 deg at 8 mHz
+       (vc = 0.3 V).
+   * - 6
+     - Transients stopped at control edges.
+     - serious
+     - Controls with real edges from the power-on state; the transient
+       benches run through the gain pin and the test edges.
+     - tran_hi, step and startup run at tt. The quiet run shows the
+       solver's 1 pA resolution at x (design notes, Section 8); row quiet
+       is unmet.
+   * - 7
+     - Reviewer: ri and rs are diode-connected pairs that fall 36 and 70
+       times below their typical value at ff and 70 C, which moves the
+       integral corner to 122 Hz and the filter zero to 11.6 Hz; worked on
+       paper, the loop crosses at 6.5 Hz with a negative margin there.
+     - serious
+     - Proposed: current-defined ri and rs, biased like the
+       pseudo-resistors. Not done in this change.
+     - pm_ret at the crossing ff, 1.08 V, 70 C not run yet; listed.
+   * - 8
+     - Reviewer: the settle-mode zero of rz and cs lies at 11.7 kHz, so
+       that loop crosses near 0.7 kHz with 19 to 42 deg, not at 60 Hz.
+     - serious
+     - Proposed: rz near 10 MOhm. Not done; the start-up transients show
+       no lasting ringing.
+     - startup at the four corners settles within 6 ms; a settle-mode
+       loop-gain run is not built (listed).
+   * - 9
+     - Reviewer: at vc = 0 V the control's 1-unit device has under 120 mV
+       of headroom at ff and 70 C, and lv leakage there is comparable to
+       the 50 pA reference.
+     - serious
+     - Proposed: lift the fixed gate to about 0.35 V and use long or
+       thick-oxide devices where the reference flows.
+     - prs_rf copies at the crossing ff, 1.08 V, 70 C gave 0.99 Hz at the
+       low end (under 5 Hz, on the safe side); the project's crossings
+       target runs it again.
+   * - 10
+     - Reviewer: 75 pF of C1 against the electrode's 1 nF leaves 0.37 dB
+       of the gain tolerance.
+     - serious
+     - Kept; the gain rows hold with the OTA's gain.
+     - ac: 39.30 dB at tt, 39.23 dB at slow on the extracted core.
+   * - 11
+     - Reviewer: thick-oxide sink and follower sinks lie outside the
+       specification's device family.
+     - minor
+     - Kept, stated in the datasheet; lv sinks leak or draw gate current
+       that rs cannot carry.
+     - Design notes, Sections 6 and 10.

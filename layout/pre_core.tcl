@@ -476,13 +476,16 @@ foreach row $rows {
     foreach item $items {set height [expr {max($height, [dict get $item info height])}]}
     dict set row height $height
     set tap_net $substrate
-    if {[dict get $row kind] eq "pmos"} {
+    set well [expr {[dict get $row kind] eq "pmos"}]
+    if {[dict get $row kind] eq "rppd" && [dict get [lindex $items 0] body] ne $substrate} {set well 1}
+    if {$well} {
         set tap_net [dict get [lindex $items 0] body]
         foreach item $items {
             if {[dict get $item body] ne $tap_net} {error "row [dict get $row name] mixes wells"}
         }
     }
     dict set row tap_net $tap_net
+    dict set row well $well
     lset rows $row_index $row
     incr row_index
 }
@@ -545,7 +548,7 @@ dict set trunk_x pre_out [expr {$row_x0 + $widest + 3.0}]
 # Capacitor array
 # ---------------------------------------------------------------------------
 # Units are grouped by their plates (top first, as in the schematic): C1
-# (in, x), C2 (pre_out, x) and Cinj (in, inj). C2 and Cinj share one row
+# (x, in), C2 (pre_out, x) and Cinj (in, inj). C2 and Cinj share one row
 # at the centre, Cinj amid the C2 units; dummies with both plates on the
 # substrate net ring that block and fill a channel column from the block
 # up to the array's edge, which carries pre_out out. C1 takes the places
@@ -561,7 +564,7 @@ foreach device $caps {
 }
 set c2_units   [dict get $groups "pre_out x"]
 set cinj_units [dict get $groups "in inj"]
-set c1_units   [dict get $groups "in x"]
+set c1_units   [dict get $groups "x in"]
 if {[dict size $groups] != 3} {error "unexpected capacitor groups: [dict keys $groups]"}
 
 set count_c1   [llength $c1_units]
@@ -585,8 +588,8 @@ set places [lsort -real -index 0 [lsort -integer -index 2 [lsort -integer -index
 
 # Feedback block: the upper centre row, C2 units either side of Cinj.
 # Units of one row face each other with the long sides of their TopMetal1,
-# 12 um apart; units of one column face with the short ends, 2.6 um apart,
-# which is why no C2 unit has Cinj or C1 above or below it.
+# over 12 um apart; units of one column face with the short ends, 2.6 um
+# apart, which is why no C2 unit has Cinj or C1 above or below it.
 set half_c2 [expr {$count_c2 / 2}]
 set block [concat [lrange $c2_units 0 [expr {$half_c2 - 1}]] $cinj_units [lrange $c2_units $half_c2 end]]
 set block_row [lindex $places 0 1]
@@ -621,7 +624,7 @@ foreach place $places {
 }
 if {[llength $free] < $count_c1} {error "[llength $free] places left for $count_c1 C1 units"}
 foreach name $c1_units key [lrange $free 0 [expr {$count_c1 - 1}]] {
-    dict set plates $key {in x}
+    dict set plates $key {x in}
     dict set unit_name $key $name
 }
 
@@ -657,12 +660,35 @@ proc gap_x {c} {global cap_pitch; expr {[unit_x $c] + $cap_pitch / 2.0}}
 
 set x_column -1
 for {set c 1} {$c < $array_columns - 2} {incr c} {
-    if {[lindex [dict get $plates "1 $c"] 1] eq "x" && [lindex [dict get $plates "1 [expr {$c + 1}]"] 1] eq "x"} {
+    if {[lindex [dict get $plates "1 $c"] 0] eq "x" && [lindex [dict get $plates "1 [expr {$c + 1}]"] 0] eq "x"} {
         set x_column $c
         break
     }
 }
 if {$x_column < 0} {error "no pair of x plates in the first inner row"}
+if {$x_column >= $channel_column - 1} {error "x column $x_column meets the channel"}
+
+# in reaches C1's Metal5 through a TopMetal1 pad in the gap between two C1
+# units of one row, where their x strap is left out: below Cinj, past the
+# ring, and on the last inner row for the port.
+set inj_column -1
+dict for {key name} $unit_name {
+    if {$name in $cinj_units} {lassign $key inj_row inj_column}
+}
+set in_row [expr {$array_rows - 2}]
+set in_column -1
+for {set c [expr {$inj_column - 3}]} {$c > 0} {incr c -1} {
+    if {[dict get $plates "$in_row $c"] eq {x in} && [dict get $plates "$in_row [expr {$c + 1}]"] eq {x in}} {set in_column $c; break}
+}
+if {$in_column < 0} {error "no pair of C1 units on the last inner row"}
+set landings [list "[expr {$inj_row + 2}] $inj_column" "$in_row $in_column"]
+foreach key $landings {
+    lassign $key r c
+    foreach cc [list $c [expr {$c + 1}]] {
+        if {[dict get $plates "$r $cc"] ne {x in}} {error "no C1 unit at the in landing $r $cc"}
+    }
+}
+set x_lower [expr {[unit_y [expr {$block_row + 1}]] - 2.5}]
 
 # Keep the pre_out column clear of the x jog.
 if {[dict get $trunk_x pre_out] < [gap_x $x_column] + $pre_out_clear} {
@@ -799,9 +825,13 @@ foreach row $rows {
     set tap_left [expr {$base_x + $tap_stub_x - 0.5}]
     set tap_right [expr {$base_x + [dict get $row width] + 0.3}]
     set tap_mid [expr {$tap_y0 + $tap_h / 2.0}]
-    if {$kind eq "pmos"} {
+    # rppd rows with a body other than the substrate sit in an n-well
+    # tied to that body, which reaches past the resistors' heads.
+    if {[dict get $row well]} {
+        set well_top [dict get $row top]
+        if {$kind eq "rppd"} {set well_top [expr {$well_top + $well_margin}]}
         paint_box nwell [expr {$tap_left - $well_margin}] [expr {$tap_y0 - $well_margin}] \
-            [expr {$tap_right + $well_margin}] [dict get $row top]
+            [expr {$tap_right + $well_margin}] $well_top
         paint_box nsubdiff $tap_left $tap_y0 $tap_right [expr {$tap_y0 + $tap_h}]
         set contact nsubdiffcont
     } else {
@@ -903,6 +933,7 @@ for {set r 0} {$r < $array_rows} {incr r} {
                     vwire metal5 $xc [expr {$yc - $m5_reach}] [expr {$yc + $m5_reach}] $m5_strap
                 }
             }
+            if {$dc && "$r $c" in $landings} continue
             if {$top_net eq $other_top && $top_net ne "pre_out" && "inj" ni [list $bottom_net $other_bottom]} {
                 set width [expr {"$r $c" in $shielded && $key in $shielded ? $plate_w : $tm1_strap}]
                 if {$dc} {
@@ -927,7 +958,7 @@ foreach key $shielded {
 }
 
 # Along the channel the shield reaches 1 um into the neighbours' MIM, over
-# their x margins, which the TopMetal2's fringe would reach otherwise.
+# their Metal5 margins, which the TopMetal2's fringe would reach otherwise.
 set reach [expr {$half + $cap_gap + 0.6 + 1.0}]
 for {set r 1} {$r < $block_row} {incr r} {
     foreach side {-1 1} {
@@ -939,35 +970,56 @@ for {set r 1} {$r < $block_row} {incr r} {
     }
 }
 
-# Cinj's top plate joins the C1 unit below the ring on TopMetal2, over the
-# ring's dummy rather than by a TopMetal1 strap over its own inj margin.
+# in landings: TopMetal1 pad, TopVia1 onto the Metal5 strap, TopVia2. The
+# pad reaches well into both MIMs, as MIM.e keeps TopMetal1 edges that
+# run beside a MIM edge 0.6 um from it.
+foreach key $landings {
+    lassign $key r c
+    hwire metal6 [expr {[gap_x $c] - 2.5}] [expr {[gap_x $c] + 2.5}] [unit_y $r] 2.0
+    cut via5 [gap_x $c] [unit_y $r] 0.62
+    cut via6 [gap_x $c] [unit_y $r] 1.9
+}
+
+# Cinj's top plate joins the in landing below the ring on TopMetal2, over
+# the ring's dummy rather than by a TopMetal1 strap over its own inj margin.
 dict for {key name} $unit_name {
     if {$name ni $cinj_units} continue
     lassign $key r c
-    set below "[expr {$r + 2}] $c"
-    if {[dict get $plates $below] ne {in x}} {error "no C1 unit below the ring under $name"}
+    set low_y [unit_y [expr {$r + 2}]]
     cut via6 [unit_x $c] [unit_y $r] 1.9
-    cut via6 [unit_x $c] [unit_y [expr {$r + 2}]] 1.9
-    vwire metal7 [unit_x $c] [expr {[unit_y [expr {$r + 2}]] - $tm2_w / 2}] [expr {[unit_y $r] + $tm2_w / 2}] $tm2_w
+    vwire metal7 [unit_x $c] [expr {$low_y - $tm2_w / 2}] [expr {[unit_y $r] + $tm2_w / 2}] $tm2_w
+    hwire metal7 [expr {[unit_x $c] - $tm2_w / 2}] [expr {[gap_x $c] + $tm2_w / 2}] $low_y $tm2_w
 }
 
 # ---------------------------------------------------------------------------
 # Array connections
 # ---------------------------------------------------------------------------
-# The substrate net reaches the dummy ring and x the first inner row on
-# Metal4, under the ring. Their jogs sit below the rows, x below.
+# The substrate net reaches the dummy ring on Metal4, under the ring. x
+# goes down on Metal4 to the row below the feedback block, for C2's bottom
+# plates, and up a stack above the array to TopMetal2, which drops onto the
+# TopMetal1 strap between two C1 units of the first inner row. The jogs sit
+# below the rows, x below.
 
 set column_sub [dict get $trunk_x $substrate]
 set column_x [dict get $trunk_x x]
 foreach {net column jog target_x target_y} [list \
         $substrate $column_sub $jog_sub [gap_x 0] [unit_y 0] \
-        x $column_x $jog_x [gap_x $x_column] [unit_y 1]] {
+        x $column_x $jog_x [gap_x $x_column] $x_lower] {
     lassign [dict get $trunk_span $net] bottom upper
     dict set trunk_span $net [list $jog $upper]
     hwire metal4 [expr {min($column, $target_x) - $trunk_w / 2}] [expr {max($column, $target_x) + $trunk_w / 2}] $jog $trunk_w
     vwire metal4 $target_x [expr {$target_y - $via_end}] [expr {$jog + $trunk_w / 2}] $trunk_w
-    cut via4 $target_x $target_y
+    if {$net eq $substrate} {cut via4 $target_x $target_y}
 }
+set x_stack_x [gap_x $x_column]
+set x_stack_y [expr {$array_top + 3.5}]
+paint_box metal5 [expr {$x_stack_x - 0.6}] [expr {$x_stack_y - 0.6}] [expr {$x_stack_x + 0.6}] [expr {$x_stack_y + 0.6}]
+paint_box metal6 [expr {$x_stack_x - 1.0}] [expr {$x_stack_y - 1.0}] [expr {$x_stack_x + 1.0}] [expr {$x_stack_y + 1.0}]
+cut via4 $x_stack_x $x_stack_y
+cut via5 $x_stack_x $x_stack_y 0.62
+cut via6 $x_stack_x $x_stack_y 1.9
+cut via6 $x_stack_x [unit_y 1] 1.9
+vwire metal7 $x_stack_x [expr {[unit_y 1] - $tm2_w / 2}] [expr {$x_stack_y + $tm2_w / 2}] $tm2_w
 
 # pre_out: Metal4 column down to a stack above the ring, then TopMetal2
 # down the channel and along the ring's upper row, with a drop to each C2
@@ -995,44 +1047,61 @@ dict for {key name} $unit_name {
 }
 hwire metal7 [expr {$channel_x - $tm2_w / 2}] [expr {$farthest + $tm2_w / 2}] $ring_y $tm2_w
 
-# C2's bottom plates: each run of C2 units joins the C1 unit below the ring
-# on Metal4, under the ring's dummy. Links and inj keep to the left part of
-# their plates, away from the TopMetal1 and TopMetal2 in the centre.
+# C2's bottom plates: each run of C2 units drops on Metal4, under the
+# ring's dummy, to the x line below the ring. Links and inj keep to the
+# left part of their plates, away from the TopMetal1 and TopMetal2 in the
+# centre.
 set link_dx -4.5
+set x_right [gap_x $x_column]
 dict for {key name} $unit_name {
     if {$name ni $c2_units} continue
     lassign $key r c
     if {[lindex [dict get $plates "$r [expr {$c - 1}]"] 0] eq "pre_out"} continue
-    if {[lindex [dict get $plates "[expr {$r + 2}] $c"] 1] ne "x"} {error "no x plate below the ring under $name"}
     set link_x [expr {[unit_x $c] + $link_dx}]
     set top_y [expr {[unit_y $r] - $plate_w / 2.0 + 0.30}]
-    set end_y [expr {[unit_y [expr {$r + 2}]] + $plate_w / 2.0 - 0.30}]
     cut via4 $link_x $top_y
-    cut via4 $link_x $end_y
-    vwire metal4 $link_x [expr {$end_y - $via_end}] [expr {$top_y + $via_end}] $trunk_w
+    vwire metal4 $link_x [expr {$x_lower - $trunk_w / 2}] [expr {$top_y + $via_end}] $trunk_w
+    set x_right [expr {max($x_right, $link_x)}]
 }
+hwire metal4 [expr {[gap_x $x_column] - $trunk_w / 2}] [expr {$x_right + $trunk_w / 2}] $x_lower $trunk_w
 
-# inj: Metal4 from the Cinj plate's lower edge down the column, out below
-# the ring. in: TopMetal2 from a C1 unit of the last inner row, well apart.
+# inj: Metal4 from the Cinj plate's upper edge into the ring's dummy, along
+# the ring's upper row to the channel and up the channel, out above the
+# array. Every span lies under vss dummies, whose Metal5 keeps it from C1.
+# in: TopMetal2 from the landing on the last inner row, well apart.
 set array_bottom [expr {[unit_y [expr {$array_rows - 1}]] - $plate_w / 2.0}]
-set inj_column -1
-dict for {key name} $unit_name {
-    if {$name in $cinj_units} {lassign $key inj_row inj_column}
+foreach c [list $channel_column $inj_column] {
+    if {[dict get $plates "[expr {$inj_row - 1}] $c"] ne [list $substrate $substrate]} {error "no dummy above Cinj"}
 }
 set inj_x [expr {[unit_x $inj_column] + $link_dx}]
-set inj_y [expr {[unit_y $inj_row] - $plate_w / 2.0 + 0.30}]
+set inj_y [expr {[unit_y $inj_row] + $plate_w / 2.0 - 0.30}]
+set inj_row_y [unit_y [expr {$inj_row - 1}]]
 cut via4 $inj_x $inj_y
-vwire metal4 $inj_x [expr {$array_bottom - 4.0}] [expr {$inj_y + $via_end}] $trunk_w
-put_label inj metal4 $inj_x [expr {$array_bottom - 3.5}]
+vwire metal4 $inj_x [expr {$inj_y - $via_end}] [expr {$inj_row_y + $trunk_w / 2}] $trunk_w
+hwire metal4 [expr {$channel_x - $trunk_w / 2}] [expr {$inj_x + $trunk_w / 2}] $inj_row_y $trunk_w
+vwire metal4 $channel_x [expr {$inj_row_y - $trunk_w / 2}] [expr {$array_top + 2.0}] $trunk_w
+put_label inj metal4 $channel_x [expr {$array_top + 1.5}]
 
-set in_row [expr {$array_rows - 2}]
-set in_column -1
-for {set c [expr {$inj_column - 3}]} {$c > 0} {incr c -1} {
-    if {[lindex [dict get $plates "$in_row $c"] 0] eq "in"} {set in_column $c; break}
+# Shields beside Cinj: vss Metal5 in the gaps to its C2 neighbours, else
+# their facing plate edges give 0.7 fF each to x. Each gap holds two
+# pieces under 10 um, as M5.f asks 0.6 um from a wide plate over a longer
+# run; each piece reaches a ring strap through Metal4.
+set shield_w 0.30
+set plate_top [expr {[unit_y $inj_row] + $plate_w / 2.0}]
+set plate_low [expr {$plate_top - $plate_w}]
+set shield_break [expr {$plate_top - 7.35}]
+foreach gx [list [gap_x [expr {$inj_column - 1}]] [gap_x $inj_column]] {
+    vwire metal5 $gx [expr {$shield_break + 0.15}] [expr {$plate_top + 0.50}] $shield_w
+    vwire metal5 $gx [expr {$plate_low - 0.50}] [expr {$shield_break - 0.15}] $shield_w
+    foreach end_y [list [expr {$plate_top + 0.35}] [expr {$plate_low - 0.35}]] \
+            strap_y [list [expr {[unit_y [expr {$inj_row - 1}]] - 1.5}] [expr {[unit_y [expr {$inj_row + 1}]] + 1.5}]] {
+        cut via4 $gx $end_y
+        cut via4 $gx $strap_y
+        vwire metal4 $gx [expr {min($end_y, $strap_y) - $via_end}] [expr {max($end_y, $strap_y) + $via_end}] $shield_w
+    }
 }
-if {$in_column < 0} {error "no C1 unit on the last inner row"}
-set in_x [unit_x $in_column]
-cut via6 $in_x [unit_y $in_row] 1.9
+
+set in_x [gap_x $in_column]
 vwire metal7 $in_x [expr {$array_bottom - 4.0}] [expr {[unit_y $in_row] + 1.5}] 3.0
 put_label in metal7 $in_x [expr {$array_bottom - 3.0}]
 

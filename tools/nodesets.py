@@ -40,8 +40,10 @@ AT_VREF = set()
 # Sources, nodes inside kit devices, and nodes that need no starting value:
 # the controls and their inverters, and the taps of resistor chains. ngspice
 # joins every .nodeset into one line, which fails past about 6000 characters.
-EASY = re.compile(r"^(en|gain|iso|inj_en|pulse|settle|out)$|\.(enb|enp|end|isob|isod|settleb|gb|gd)$"
-                  r"|\.q[78][a-g]$|\.rn[1-6]$|\.s[34]m$|\.svc\d+$|\.cbm$")
+# The nodes of the ib_vc stack in bias (svc) keep their starting values: left
+# at 0 V, they send the first Newton step out of range and every node to NaN.
+EASY = re.compile(r"^(en|gain|iso|inj_en|pulse|settle|out)$|\.(enb|enp|end|isob|isod|settleb)$|\.xfb\.(gb|gd)$"
+                  r"|\.q[78][a-g]$|\.rn[1-6]$|\.s[34]m$|\.cbm$")
 SKIP = re.compile(r"(#|^ramp$|_s$|^src$|^[gijeps]set(_r)?$|^vdd$|^vref$|^vc$|\.x[a-z0-9_]+\.\d+$|\.xc[a-z0-9]*_\d+\.|\.n\d+$|\.dt$)")
 
 

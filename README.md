@@ -56,7 +56,9 @@ At slow and slow_cold ngspice finds no operating point from the typical starting
 
 ## 3. Running it
 
-The tools of the machine image are used as installed: ngspice with the kit's compiled models, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The tools of the machine image are used as installed: ngspice with the kit's compiled models, Magic and KLayout for the drawn core, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+There are two sign-off configurations. signoff/orpfe.toml judges the channel, with the drawn core extracted in every row. signoff/pre_core.toml judges the drawn core alone: DRC in the kit's KLayout deck, LVS, extraction and the core_gain row. The specification also asks for a script of the project's own that measures two rules on the drawn core (LU.b, the substrate-tie distance, and the wide-metal spacing of Metal1 to TopMetal2). That script is not written. signoff's drc runs the kit's deck, which holds LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR, and the project writes no check that signoff makes, so the two rules are judged by signoff's drc alone.
 
 Set up a fresh machine and run everything, as CI does:
 
@@ -66,7 +68,7 @@ Run the tests and the whole sign-off again on a machine that is set up:
 
     make test
 
-While designing, `make sim BENCH=ac CORNER=tt` runs one bench at one corner, `make review CORNER=tt` runs the design-review decks of benches/review, and `make nodesets` writes the operating-point starting values again after a change of the circuits.
+While designing, `make sim BENCH=ac CORNER=tt` runs one bench at one corner, `make review CORNER=tt` runs the design-review decks of benches/review, `make crossings` runs the blocks' review decks at the crossings outside the sign-off corners, `make layout` draws the core into build/layout/pre_core.gds, and `make nodesets` writes the operating-point starting values again after a change of the circuits.
 
 ## 4. Layout of the repository
 
