@@ -17,6 +17,8 @@ pytest:
 # SIGNOFF OPEN passes, SIGNOFF FAIL or ERROR fails
 signoff: layout
 	mkdir -p build
+	set -o pipefail; signoff run signoff/pre_core.toml 2>&1 | tee build/signoff_pre_core.log
+	tail -n 1 build/signoff_pre_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

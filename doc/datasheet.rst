@@ -6,8 +6,12 @@ orpfe recording channel
 ==============
 
 orpfe is one neural-recording front-end channel on IHP SG13G2, built from
-sg13_lv devices with one thick-oxide device in the preamplifier's
-gate-current return. It amplifies the electrode signal by 40 dB, or 46 dB
+sg13_lv devices. Thick-oxide devices are used in three places, as an
+exception to the lv device family: the sink of the preamplifier's
+gate-current return (an lv sink would draw gate current from a node held by
+1e13 Ohm), the pseudo-resistor followers' sinks and two diodes of the
+control block (an lv device leaks about 1 nA at Vgs = 0 at ff and 70 C,
+more than the lowest setting's currents). It amplifies the electrode signal by 40 dB, or 46 dB
 with the gain pin high, onto a shared 10 pF test bus. One control voltage
 sets the low cut-off. A test mode isolates the electrode and injects a
 known charge, so that a production tester can check the gain path of every
@@ -33,6 +37,7 @@ iso        digital    electrode isolated when high
 inj_en     digital    injection capacitor driven from pulse when high
 gain       digital    gain 46 dB when high, 40 dB when low
 en         digital    buffer enabled when high
+settle     digital    start-up: fast return servo while high
 =========  =========  ===================================================
 
 3. Operating conditions
@@ -45,12 +50,28 @@ vdd                     1.08 to 1.32        V
 Temperature             0 to 70             C
 vref                    vdd/2               V
 ibias                   1.0                 uA
-vc                      0.15 to 0.5         V
+vc                      0 to 0.3            V
 Electrode               10 kOhm + 1 nF      
 Bus load                10                  pF
 ======================  ==================  ========
 
-4. Characteristics
+4. Start-up sequence
+====================
+
+The preamplifier's gate-current return is a slow loop. While settle is
+high it runs as a fast integrator and finds the return current within a
+few milliseconds.
+
+1. Raise vdd, vref and ibias together (the verified ramp is 1 ms).
+2. Hold settle high from power-on until at least 20 ms after vdd is within
+   its range, then drive it low with an edge of 100 ns or less.
+3. The bus is within 50 mV of vref within 1000 ms of power-on (row
+   startup), at the lowest setting with the gain pin low.
+
+Raise settle again for 20 ms after anything that disturbs the return, such
+as a large step at the electrode.
+
+5. Characteristics
 ==================
 
 The figures come from the sign-off run of ``bash .ci/run`` on 2026-12-23,
@@ -84,13 +105,36 @@ the same run by tools/plots.py.
 
 .. image:: noise_tt.png
 
-5. Test mode
+6. Control range
+================
+
+One vc range serves every corner. The low cut-off follows from a replica of
+one pseudo-resistor half held at a reference current that vc steers, so it
+does not depend on the thresholds. The table gives the pseudo-resistance
+at tt from the review deck prs_rf and the low cut-off with the 750 fF
+feedback capacitor.
+
+========  ===============  ===============
+vc (V)    Rf (Ohm)         fl (Hz)
+========  ===============  ===============
+0         6.65e10          3.2
+0.05      1.30e10          16
+0.0875    4.24e9           50
+0.10      3.04e9           70
+0.15      1.13e9           188
+0.30      6.68e8           317
+========  ===============  ===============
+
+The low end must be exactly 0 V, where 10 mV of vc moves the resistance by
+about 35 %. Above 0.3 V the resistance stays at its high-end value.
+
+7. Test mode
 ============
 
 The tester checks a channel by injecting the charge of one capacitor unit
-(Cinj) into the preamplifier, whose feedback capacitor is two units (C2).
+(Cinj) into the preamplifier, whose feedback capacitor is three units (C2).
 The expected step on the bus is Vpulse Cinj/C2 times the stage-two gain,
-that is 100 mV at gain low and 200 mV at gain high for a 200 mV pulse.
+that is 66.7 mV at gain low and 133 mV at gain high for a 200 mV pulse.
 
 1. With the channel in record mode and the bus enabled, hold pulse at
    200 mV.
@@ -105,9 +149,11 @@ that is 100 mV at gain low and 200 mV at gain high for a 200 mV pulse.
 6. Compare the step with the expected value; the channel passes within 3 %.
 7. Release iso and inj_en to return to record mode.
 
-A longer wait between iso and the pulse has not been verified yet.
+A longer wait between iso and the pulse is judged at the test-mode
+operating point rather than in a transient (row test_step_wait), because a
+transient cannot resolve node in over seconds.
 
-6. Control logic
+8. Control logic
 ================
 
 The channel logic that will drive iso, inj_en and gain from a serial load
@@ -115,3 +161,15 @@ is not built yet. Its clock runs only while a channel is loaded or tested.
 After a load that clears the test mode, the clock must run for at least 10
 more cycles, so that iso is released; the logic's bench will stop the clock
 exactly then and check that iso is low.
+
+9. Layout
+=========
+
+The preamplifier core (OTA, pseudo-resistors, level shifters, C1, C2 and
+Cinj) is drawn by layout/pre_core.tcl from the kit's Magic generators and
+occupies 301 x 434 um, most of it the 20 x 20 capacitor array with its
+dummy ring. The gate-current return, the control block, stage two, the
+buffer and the injector are not drawn yet and are simulated as schematics
+with estimated wire loads.
+
+.. image:: pre_core_layout.png

@@ -248,14 +248,26 @@ met on the way:
 * The extracted core keeps its inner net names with '_' for the
   hierarchy, so the starting values of the core's inner nodes use those
   names, and the channel decks no longer run on the schematic core.
-* Open: at slow_cold the operating point still fails after a good
-  power-on run (x at vref, vg at 0.178 V). Newton goes to NaN on every
-  node. Attempts recorded: the servo's nodes alone from the run; every
-  named node from the run; abstol of 1e-13, 1e-14 and 1e-16 (the last
-  makes the power-on run take over 8 minutes); itl1 of 20000; a 200 ms
-  power-on run; the return's sink gate and the control's vcb held by
-  sources. None converged. The rows of every channel bench at slow_cold stand
-  in the pending list.
+* At slow_cold the operating point then still failed after a good
+  power-on run, with Newton going to NaN on every node. Attempts that did
+  not help: the servo's nodes alone from the run, every named node from
+  the run, abstol of 1e-13, 1e-14 and 1e-16 (the last makes the power-on
+  run take over 8 minutes), itl1 of 20000, a 200 ms power-on run, and the
+  sink's gate or vcb held by sources. Bisection on single blocks found
+  three causes. The ten-device stack of the control's bias output had been
+  left out of the starting values as a resistor chain, and a stack of four
+  or more NMOS devices started at 0 V sends the first Newton step out of
+  range. C1's 300 top-plate resistors (55 mOhm each) on node in, which is
+  held by about 1e11 Ohm at slow_cold, put that row of the matrix below
+  double precision; a toy deck gave 31 % error for 300 units against 8 %
+  for 200. C3's ten top plates on y, held at gain high by the 3e12 Ohm
+  shelf pair, did the same. The stack keeps its starting values, and C1
+  and C3 are turned round so that their top plates sit on x and vref. C1's
+  bottom-plate parasitic (about 0.6 pF to vss) now loads node in.
+* The layout's rppd chains of the PMOS mirror were drawn over the
+  substrate, so their extracted body was vss instead of the schematic's
+  vdd, and at slow every segment warned of its maximum voltage. They now
+  sit in an n-well tied to vdd. LVS does not compare resistor bodies.
 
 8. Solver resolution in long transients
 =======================================
@@ -336,3 +348,14 @@ is 301 x 434 um.
   floats on C1, so that capacitance adds to C2 and moves the test step by
   about 1.5 %. x to pre_out outside C2 was 2.05 fF, mostly the fringe of
   the C2 plates.
+* inj ran on Metal4 under the C1 plates on x, 12.65 fF from inj to x,
+  which adds about 5 % to Cinj. Cinj's plate also coupled 1.47 fF to x
+  through the 1 um gaps to the C2 plates beside it.
+* Fixes: C2 and Cinj in one centre row with vss dummies around them,
+  pre_out and inj led out over a column of vss dummies, vss Metal5 strips
+  in the gaps beside Cinj, and TopMetal1 cover of 20 % on the plates. From
+  ``signoff extract signoff/pre_core.toml pre_core`` after the last change
+  (wiring capacitance only, the cap_cmim devices apart): in to pre_out
+  0.049 fF, x to pre_out outside C2 0.606 fF, in to inj outside Cinj
+  0.169 fF, inj to x 0.035 fF. ``signoff run signoff/pre_core.toml`` gave
+  SIGNOFF PASS with the planted C1 fault caught by lvs.

@@ -8,15 +8,15 @@ The signal passes an isolation gate, a capacitive-feedback preamplifier with a g
 
 ```
  electrode   injector            pre_core                                   stage2              buffer
- e_in --[TG, iso]-- in --||C1 200u--+-- x --(-)pre_ota-----+-- pre_out --(+)s2_ota--+-- s2_out --(+)--+-- out
+ e_in --[TG, iso]-- in --||C1 300u--+-- x --(-)pre_ota-----+-- pre_out --(+)s2_ota--+-- s2_out --(+)--+-- out
         rb to vref -+               |        (+)vref        |            (-)-- y -----+            (-)--+   10 pF bus
  pulse --[selector, inj_en]--||Cinj |                       |        C4, C3, gain pin, shelf element
-                                    +--||C2 2u---------------+
-                                    +--[prs: pseudo-resistors with level shifters, vc]--+
-                                    +--[gcr: servo on pre_out, thick-oxide sink of the gate current]
+                                    +--||C2 3u---------------+
+                                    +--[prs: pseudo-resistors with level shifters, vcb from vctl]--+
+                                    +--[gcr: servo on pre_out, thick-oxide sink of the gate current, settle]
 ```
 
-The lv oxide tunnels, so the preamplifier's x-side input device drives about 20 pA of gate current into x, far more than the pseudo-resistors carry at the lowest setting. A slow servo (gcr) compares pre_out with vref and sets the gate of a thick-oxide PMOS that returns this current to vss. Every bias current is mirrored from the 1 uA that the system supplies at ibias.
+The lv oxide tunnels, so the preamplifier's x-side input device drives about 20 pA of gate current into x, far more than the pseudo-resistors carry at the lowest setting. A slow servo (gcr) compares pre_out with vref and sets, through an attenuating filter, the gate of a thick-oxide PMOS that returns this current to vss. While the settle pin is high after power-on the servo runs fast and finds the current within milliseconds. The control block (vctl) turns vc into the gate line of the pseudo-resistors' follower sinks through a replica, so one vc range serves every corner. Every bias current is mirrored from the 1 uA that the system supplies at ibias. The core (pre_core) is drawn; the other blocks are schematics.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -24,10 +24,11 @@ The lv oxide tunnels, so the preamplifier's x-side input device drives about 20 
 | e_in | input | electrode |
 | out | output | test bus, released when en is low |
 | vref | input | mid-rail reference, vdd/2 |
-| vc | input | low cut-off control, 0.15 V (lowest) to 0.5 V (highest) |
+| vc | input | low cut-off control, 0 V (lowest) to 0.3 V (highest) |
 | ibias | input | 1 uA bias current, drawn from vdd |
 | pulse | input | test pulse, 200 mV to vss |
 | iso, inj_en, gain, en | input | isolation, injection, gain high, buffer enable, active high |
+| settle | input | start-up: fast return servo while high, 20 ms after power-on |
 
 ## 2. Results
 
