@@ -359,3 +359,17 @@ is 301 x 434 um.
   0.049 fF, x to pre_out outside C2 0.606 fF, in to inj outside Cinj
   0.169 fF, inj to x 0.035 fF. ``signoff run signoff/pre_core.toml`` gave
   SIGNOFF PASS with the planted C1 fault caught by lvs.
+
+12. Regression after C1 was turned round
+========================================
+
+The last whole sign-off run, after C1 and C3 were turned round and the
+core redrawn, gave correct AC figures at every corner but two regressions
+in transients. The whole-channel transient gain fell to 38.45 dB at tt
+(37.18 dB at fast) against 39.3 dB from the ac bench, where it had read
+39.28 dB at tt before. The start-up bench stopped with a time step too
+small at 1.85 s, where its sine starts, at tt, fast and slow_cold, and at
+slow the bus left the 50 mV band until 1320 ms. Both point at the same
+weakness as the quiet run (Section 8): the return's nodes are solved only
+to ngspice's 1 pA, and node in now carries C1's bottom-plate parasitic.
+The cause is not proven yet; the rows are listed.

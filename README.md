@@ -32,28 +32,31 @@ The lv oxide tunnels, so the preamplifier's x-side input device drives about 20 
 
 ## 2. Results
 
-The table gives the figures of the sign-off run made with `bash .ci/run` on 2026-12-23 (verdict SIGNOFF OPEN), all on the schematic, since the core is not drawn yet. Rows not met everywhere stand in signoff/pending with their reasons.
+The table gives the figures of the last whole sign-off run of the channel (`signoff run signoff/orpfe.toml`, 2026-12-24, stopped after the corner runs of the benches below, before the mismatch samples at the other corners and the quiet, pm_ret and wait benches), with the drawn core extracted in every row. Rows not met everywhere stand in signoff/pending with their reasons.
 
-| Row | Limit | tt | fast | slow, slow_cold |
-|---|---|---|---|---|
-| gain | 39 to 41 dB | 39.54 | 39.58 | no operating point |
-| gain_high | 45 to 47 dB | 45.57 | 45.62 | no operating point |
-| noise | at most 8 uV | 7.87 | 7.65 | no operating point |
-| fl_lowest | at most 5 Hz | 2.78 | 35.6 (missed) | no operating point |
-| fl_highest | at least 200 Hz | 338 | 2380 | no operating point |
-| fh, fh_high | at least 7 kHz | 115 k, 114 k | 144 k, 144 k | no operating point |
-| test_step | within 3% | -0.50 | -0.79 | no operating point |
-| pm_preamp | at least 55 deg | 125 | 123 | no operating point |
-| pm_stage2 | at least 55 deg | 83.9 | 81.4 | 84.8, 85.7 |
-| pm_buffer | at least 55 deg | 78.2 | 73.4 | 80.4, 87.1 |
-| power | at most 35 uW | 20.08 | | |
-| function_tt, function | 39 to 41 dB | 39.51 | 39.52 | no operating point |
-| function_high | 45 to 47 dB | 45.54 | 45.56 | no operating point |
-| offset_mismatch | within 50 mV | -18.5 to +17.1 mV, 30 samples | | |
-| gain_mismatch | 39 to 41 dB | 39.52 to 39.56 dB, 30 samples | | |
-| fl_spread (stretch) | at most 0.10 | not measured, sample 28 has no operating point | | |
+| Row | Limit | tt | slow | fast | slow_cold |
+|---|---|---|---|---|---|
+| gain | 39 to 41 dB | 39.32 | 39.22 | 39.38 | 39.28 |
+| gain_high | 45 to 47 dB | 45.35 | 45.25 | 45.42 | 45.30 |
+| noise | at most 8 uV | 6.46 | 6.81 | 7.59 | 5.59 |
+| fl_lowest (vc = 0 V) | at most 5 Hz | 3.23 | 1.80 | 2.93 | no operating point at 0.3 V |
+| fl_highest (vc = 0.3 V) | at least 200 Hz | 317 | 250 | 393 | no operating point |
+| fh, fh_high | at least 7 kHz | 79 k, 79 k | 64 k, 56 k | 97 k, 97 k | 120 k, 60 k |
+| test_step | within 3 % | -1.55 | -1.55 | -1.85 | no operating point |
+| pm_preamp | at least 55 deg | 125 | 125 | 123 | 131 |
+| pm_stage2 | at least 55 deg | 83.9 | 84.8 | 81.4 | 85.7 |
+| pm_buffer | at least 55 deg | 78.2 | 80.4 | 73.4 | 87.1 |
+| power | at most 35 uW | 20.1 | | | |
+| function_tt, function | 39 to 41 dB | 38.45 (missed) | 37.93 (missed) | 37.18 (missed) | 39.05 |
+| function_high | 45 to 47 dB | 44.49 (missed) | 43.86 (missed) | 41.93 (missed) | 45.07 |
+| startup | at most 1000 ms | time step too small at 1.85 s | 1320 (missed) | time step too small | time step too small |
+| offset_mismatch | within 50 mV | -11.3 to +23.2 mV, 30 samples | | | |
+| gain_mismatch | 39 to 41 dB | 39.31, 30 samples | | | |
+| fl_spread (stretch) | at most 0.10 | 0.062, 30 samples | | | |
+| pm_return | at least 55 deg | 79 (`make sim BENCH=pm_ret`) | | | |
+| quiet | at most 1 mV | 36.5 (`make sim BENCH=quiet`, missed) | | | |
 
-At slow and slow_cold ngspice finds no operating point from the typical starting values; the operating point exists (design notes, Section 4). The model, the channel logic and the drawn core are not built yet.
+Before C1 and C3 were turned round (design notes, Section 7), the start-up bench settled in 1.1 to 5.6 ms at all four corners and the transient gain read 39.28 dB at tt; the regression is listed. The drawn core alone passes DRC, LVS and core_gain at every corner (`signoff run signoff/pre_core.toml`, SIGNOFF PASS). The model and the channel logic are not built yet.
 
 ## 3. Running it
 
