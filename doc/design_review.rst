@@ -178,14 +178,16 @@ otherwise.
        bypassed and the PI input parked at vref, for 20 ms after the supply.
      - Row startup: 1.98 ms at tt, 5.6 ms at slow, 1.06 ms at fast,
        1.09 ms at slow_cold (schematic core, before the core was drawn).
+       After C1 was turned round it regressed (listed).
    * - 2
      - No operating point at slow and slow_cold from the typical starting
        values.
      - serious
      - Every deck powers the channel up and starts its operating point
        from the end of that run (design notes, Section 7).
-     - ac converges at tt, slow and fast. slow_cold still fails after a
-       good power-on run; listed with its attempts.
+     - ac, noise and the loop benches converge at all four corners on the
+       extracted core (after C1 and C3 were turned round, design notes,
+       Section 7); fl at 0.3 V and step still fail at slow_cold (listed).
    * - 3
      - Noise had no margin, 7.87 uV at tt against 8 uV.
      - serious
@@ -246,7 +248,8 @@ otherwise.
        of the gain tolerance.
      - serious
      - Kept; the gain rows hold with the OTA's gain.
-     - ac: 39.30 dB at tt, 39.23 dB at slow on the extracted core.
+     - ac on the extracted core: 39.32 dB at tt, 39.22 dB at slow, 39.38 dB
+       at fast, 39.28 dB at slow_cold.
    * - 11
      - Reviewer: thick-oxide sink and follower sinks lie outside the
        specification's device family.
