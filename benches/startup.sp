@@ -40,7 +40,7 @@ xch    vdd 0 e_in out vref vc ibias pulse iso inj_en gain en settle channel
 cbus   out    0      10p
 
 .control
-tran 10u 2 0 200u uic
+tran 10u 2 0 50u uic
 set wr_singlescale
 set wr_vecnames
 linearize v(out) v(src) v(vref)

@@ -372,4 +372,13 @@ small at 1.85 s, where its sine starts, at tt, fast and slow_cold, and at
 slow the bus left the 50 mV band until 1320 ms. Both point at the same
 weakness as the quiet run (Section 8): the return's nodes are solved only
 to ngspice's 1 pA, and node in now carries C1's bottom-plate parasitic.
-The cause is not proven yet; the rows are listed.
+A start-up run with the schematic core (``signoff sim signoff/orpfe.toml
+startup --corner tt --schematic``) showed the bus locking at about
++360 mV once settle falls, and the same run with C1 turned back (top
+plates on in) settled in 2.02 ms. Turning C1 round therefore causes the
+start-up regression, although it is what lets the slow_cold operating
+point converge. The next step is to find which part of the cap model's
+orientation does it (its top-plate resistor or its bottom-plate
+parasitic on x) and to give node in a better-conditioned path instead.
+The start-up bench's maximum step is now 50 us, so that it runs through
+the sine's start and prints its figure.
