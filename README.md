@@ -32,7 +32,7 @@ The lv oxide tunnels, so the preamplifier's x-side input device drives about 20 
 
 ## 2. Results
 
-The table gives the figures of the last whole sign-off run of the channel (`signoff run signoff/orpfe.toml`, 2026-12-24, stopped after the corner runs of the benches below, before the mismatch samples at the other corners and the quiet, pm_ret and wait benches), with the drawn core extracted in every row. Rows not met everywhere stand in signoff/pending with their reasons.
+The table gives the figures of the last whole sign-off run of the channel (`signoff run signoff/orpfe.toml`, 2026-12-24, stopped after the corner runs of the benches below, before the mismatch samples at the other corners and the quiet, pm_ret and wait benches; pm_return and test_step_wait come from the .ci/run on a fresh clone of 2026-12-24), with the drawn core extracted in every row. Rows not met everywhere stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
@@ -53,7 +53,8 @@ The table gives the figures of the last whole sign-off run of the channel (`sign
 | offset_mismatch | within 50 mV | -11.3 to +23.2 mV, 30 samples | | | |
 | gain_mismatch | 39 to 41 dB | 39.31, 30 samples | | | |
 | fl_spread (stretch) | at most 0.10 | 0.062, 30 samples | | | |
-| pm_return | at least 55 deg | 79 (`make sim BENCH=pm_ret`) | | | |
+| pm_return | at least 55 deg | 79.8 | 54.86 (missed) | 71.6 | 55.9 |
+| test_step_wait | within 3 % | -1.55 | -1.51 | -1.66 | -1.43 |
 | quiet | at most 1 mV | 36.5 (`make sim BENCH=quiet`, missed) | | | |
 
 Before C1 and C3 were turned round (design notes, Section 7), the start-up bench settled in 1.1 to 5.6 ms at all four corners and the transient gain read 39.28 dB at tt; the regression is listed. The drawn core alone passes DRC, LVS and core_gain at every corner (`signoff run signoff/pre_core.toml`, SIGNOFF PASS). The model and the channel logic are not built yet.
