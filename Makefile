@@ -47,7 +47,7 @@ plots:
 
 # drawn preamplifier core; Magic stops at a script error without
 # writing the GDS, so its absence fails the target
-layout: build/layout/pre_core.gds
+layout: build/layout/pre_core.gds build/layout/pre_core.spice
 
 build/layout/pre_core.gds: layout/pre_core.tcl layout/extblock.py circuits/pre_core.sp circuits/pre_ota.sp circuits/prs.sp
 	mkdir -p build/layout
@@ -55,6 +55,13 @@ build/layout/pre_core.gds: layout/pre_core.tcl layout/extblock.py circuits/pre_c
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pre_core.tcl </dev/null
 	test -s $@
 	klayout -b -r layout/extblock.py -rd gds=$@
+
+# Magic's extraction, matched to the schematic, with each capacitor array
+# merged into one instance as in the schematic
+build/layout/pre_core.spice: build/layout/pre_core.gds tools/merge_caps.py
+	rm -f $@ build/extracted/pre_core.spice
+	signoff extract layout/extract.toml pre_core
+	$(PYTHON) tools/merge_caps.py build/extracted/pre_core.spice $@
 
 clean:
 	rm -rf build

@@ -17,6 +17,7 @@ cbus   out    0      10p
 
 .control
 reset
+option abstol=1e-11
 tran 1m 2 0 20m
 set wr_singlescale
 set wr_vecnames

@@ -40,6 +40,7 @@ xch    vdd 0 e_in out vref vc ibias pulse iso inj_en gain en settle channel
 cbus   out    0      10p
 
 .control
+option abstol=1e-11
 tran 10u 2 0 50u uic
 set wr_singlescale
 set wr_vecnames

@@ -9,6 +9,7 @@ cbus   out    0      10p
 
 .control
 reset
+option abstol=1e-11
 tran 5u 6m
 let pre_start_mv = 1000*(v(xch.pre_out)[0] - v(vref)[0])
 if abs(pre_start_mv) > 100

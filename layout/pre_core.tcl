@@ -558,7 +558,10 @@ set unit_w ""
 foreach device $caps {
     lassign $device name model nets
     lassign $nets plate_top plate_bottom
-    dict lappend groups "$plate_top $plate_bottom" $name
+    set count [expr {int([param $device m 1])}]
+    for {set unit 1} {$unit <= $count} {incr unit} {
+        dict lappend groups "$plate_top $plate_bottom" [expr {$count > 1 ? "$name.$unit" : $name}]
+    }
     set size [list [microns [param $device w 1u]] [microns [param $device l 1u]]]
     if {$unit_w eq ""} {set unit_w $size} elseif {$size ne $unit_w} {error "$name is not a unit capacitor"}
 }

@@ -171,13 +171,21 @@ def post_noise(noise_path, gain_path, summary_path=None):
     return figures
 
 
-def drawn_units(netlist, prefix):
-    """Count the cap_cmim unit instances of one capacitor in a netlist."""
-    pattern = re.compile(rf"^x{prefix}\S*\s.*\bcap_cmim\b", re.IGNORECASE)
+def drawn_units(netlist, name):
+    """Count the cap_cmim units of capacitor NAME: instances xNAME or
+    xNAME_k, each multiplied by its m."""
+    pattern = re.compile(rf"^x{name}(_\d+)?\s.*\bcap_cmim\b", re.IGNORECASE)
+    count = 0
     with open(netlist) as handle:
-        count = sum(1 for line in handle if pattern.match(line))
+        for line in handle:
+            if not pattern.match(line):
+                continue
+            multiplier = re.search(r"\bm=(\S+)", line, re.IGNORECASE)
+            if multiplier and not re.fullmatch(r"\d+", multiplier.group(1)):
+                raise MeasureError(f"{netlist}: unparsed m in: {line.strip()}")
+            count += int(multiplier.group(1)) if multiplier else 1
     if count == 0:
-        raise MeasureError(f"{netlist}: no cap_cmim units named x{prefix}")
+        raise MeasureError(f"{netlist}: no cap_cmim units named x{name}")
     return count
 
 
@@ -193,7 +201,7 @@ def post_step(path, netlist="circuits/pre_core.sp"):
     swing = step_extrapolated(time, pulse, STEP_EDGE, STEP_EDGE + 20e-6, STEP_EDGE + 60e-6, 100e-6)
     if abs(swing) < 1e-3:
         raise MeasureError(f"the pulse pin moved {swing:.3g} V, under 1 mV")
-    expected = -swing * drawn_units(netlist, "cinj") / drawn_units(netlist, "c2_")
+    expected = -swing * drawn_units(netlist, "cinj") / drawn_units(netlist, "c2")
     return [("err_pct", 100.0 * (step - expected) / expected), ("step_mv", 1e3 * step)]
 
 
@@ -245,7 +253,7 @@ def post_wait(path, netlist="circuits/pre_core.sp"):
     if abs(swing) == 0:
         raise MeasureError(f"{path}: no drive at the pulse pin")
     gain = complex(np.ravel(out)[0]) / swing
-    expected = -drawn_units(netlist, "cinj") / drawn_units(netlist, "c2_")
+    expected = -drawn_units(netlist, "cinj") / drawn_units(netlist, "c2")
     return [("err_pct", 100.0 * (gain.real - expected) / expected)]
 
 

@@ -119,9 +119,9 @@ def test_noise_bad_gain(tmp_path):
 
 def netlist(tmp_path, cinj, c2):
     lines = [".subckt core in x out inj"]
-    lines += [f"xcinj{k} in inj cap_cmim w=10u l=10u" for k in range(cinj)]
+    lines += [f"xcinj_{k} in inj cap_cmim w=10u l=10u" for k in range(cinj)]
     lines += [f"xc2_{k} out x cap_cmim w=10u l=10u" for k in range(c2)]
-    lines += [f"xc1_{k} in x cap_cmim w=10u l=10u" for k in range(7)]
+    lines += ["xc1 in x cap_cmim w=10u l=10u m=7"]
     path = tmp_path / "core.sp"
     path.write_text("\n".join(lines + [".ends"]) + "\n")
     return str(path)
@@ -155,8 +155,21 @@ def test_step_wrong_sign(tmp_path):
 def test_step_drawn_units_of_the_core():
     # the product netlist: C1 300, C2 3 and Cinj 1 units
     assert post.drawn_units("circuits/pre_core.sp", "cinj") == 1
-    assert post.drawn_units("circuits/pre_core.sp", "c2_") == 3
-    assert post.drawn_units("circuits/pre_core.sp", "c1_") == 300
+    assert post.drawn_units("circuits/pre_core.sp", "c2") == 3
+    assert post.drawn_units("circuits/pre_core.sp", "c1") == 300
+
+
+def test_drawn_units_multiplier_and_names(tmp_path):
+    path = tmp_path / "core.sp"
+    path.write_text("xc1 in x cap_cmim w=10u l=10u m=7\nxc12 a b cap_cmim w=10u l=10u m=5\n"
+                    "xc2_1 out x cap_cmim w=10u l=10u\nxc2_2 out x cap_cmim w=10u l=10u m=2\n")
+    assert post.drawn_units(str(path), "c1") == 7
+    assert post.drawn_units(str(path), "c2") == 3
+    with pytest.raises(MeasureError):
+        post.drawn_units(str(path), "cinj")
+    path.write_text("xc1 in x cap_cmim w=10u l=10u m=many\n")
+    with pytest.raises(MeasureError):
+        post.drawn_units(str(path), "c1")
 
 
 def test_step_bad_input(tmp_path):

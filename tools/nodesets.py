@@ -164,8 +164,13 @@ def write_includes(nodes, shifts):
         "* from its end. A failed operating point stops the run, because ngspice's",
         "* transient fallback is off.",
         "optran 1 0 1 0 0 0",
+        "* Transient current tolerance 10 pA: C1's top-plate resistor on x turns",
+        "* rounding into about 0.6 pA there, which fails the default 1 pA at every",
+        "* Newton step. The operating point keeps 1 pA.",
+        "option abstol=1e-11",
         f"tran 10u {RUN_END:g} 0 100u uic"] + copies + ["alterparam rsel=0"] + alters + [
         "reset",
+        "option abstol=1e-12",
         "op",
         "let pre_offset_mv = 1000*(v(xch.pre_out) - v(vref))",
         'echo "pre_offset_mv = $&pre_offset_mv"',
