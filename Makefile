@@ -57,7 +57,7 @@ build/layout/pre_core.gds: layout/pre_core.tcl layout/extblock.py circuits/pre_c
 	klayout -b -r layout/extblock.py -rd gds=$@
 
 # Magic's extraction, matched to the schematic, with each capacitor array
-# merged into one instance as in the schematic
+# merged into instances of at most 10 units, as in the schematic
 build/layout/pre_core.spice: build/layout/pre_core.gds tools/merge_caps.py
 	rm -f $@ build/extracted/pre_core.spice
 	signoff extract layout/extract.toml pre_core

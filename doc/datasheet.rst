@@ -60,7 +60,8 @@ Bus load                10                  pF
 
 The preamplifier's gate-current return is a slow loop. While settle is
 high it runs as a fast integrator and finds the return current within a
-few milliseconds.
+few milliseconds. Its servo then draws 1 uA more from vdd, which the
+power row (taken with settle low) does not include.
 
 1. Raise vdd, vref and ibias together (the verified ramp is 1 ms).
 2. Hold settle high from power-on until at least 20 ms after vdd is within

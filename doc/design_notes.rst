@@ -382,3 +382,46 @@ orientation does it (its top-plate resistor or its bottom-plate
 parasitic on x) and to give node in a better-conditioned path instead.
 The start-up bench's maximum step is now 50 us, so that it runs through
 the sine's start and prints its figure.
+
+13. Capacitor arrays, solver tolerance and the settle-mode zero
+===============================================================
+
+The regression of Section 12 had two causes, both found with hand-run
+copies of the start-up deck at tt (schematic core, 8 to 60 ms runs).
+
+Capacitor arrays. The kit's cap_cmim is a 55 mOhm resistor in series with
+the capacitance, so every unit adds a node. With C1 as 300 units and cs as
+80, the settle-mode balance of the sink moved with the time step: vg
+settled at 0.300 V with a 20 us maximum step and at 0.348 V with 50 us,
+which is 54 pA against 17 pA through the sink, while a DC sweep of the
+sink puts the gate current (about 20 pA) at 0.34 V. With one ideal
+capacitor each, or one cap_cmim instance with m = 300 and m = 80, vg
+settled at 0.341 V at either step. Every array (C1, C2, cs, cf) is now one
+instance with m. The layout script still draws m units, LVS merges them,
+and make layout writes the merged extraction that both configurations
+simulate (tools/merge_caps.py over the layout's Magic extraction). One
+mismatch draw for a whole array overstates the spread of C1 and C2, which
+moves the gain by less than 0.01 dB.
+
+Current tolerance. With C1 merged, its 0.18 mOhm resistor sits on x, and
+the rounding of its two node voltages is about 0.6 pA of current, which
+fails ngspice's 1 pA tolerance of the devices on x at almost every Newton
+step: 16 iterations a time point after settle falls, and 6 minutes for
+0.4 s of the start-up run. With abstol at 10 pA for transients the same
+run took a quarter of the time, and vg in start-up (0.3390 V against
+0.3391 V) and the bus at 0.1 s (0.6075 V both) were unchanged. Turning C1
+round again (resistor on in) is as fast, but it brings back the failing
+operating point at slow_cold. Transients now run at 10 pA; operating
+points keep 1 pA.
+
+Settle-mode zero. The start-up loop has two integrators, C2 and cs, and
+the old rz (680 kOhm of rppd) put their zero at 74 krad/s, far above the
+crossing, as the review's case 8 said. Ideal resistors in the schematic
+run gave ringing of vg by 10 mV at 5 MOhm and a clean settle at 15 MOhm
+(tt, slow, fast, slow_cold, 50 us maximum step). An NMOS chain in triode
+for 15 MOhm failed: the gate current of 96 um2 of thin oxide at 1.2 V is
+32 nA, which held cs's plate at 0.24 V, and the release then dropped vg by
+0.23 V. The servo's tail now gets 1 uA more in start-up (switched off by
+settle), ten times the gm, so rz can be 5 MOhm of rhigh (3.7 to 7.3 MOhm
+over corners and temperature). In the hand runs vg settled within 2 to
+10 ms at every corner and stayed within 0.2 mV at release.

@@ -24,7 +24,7 @@ C0 x vss 1.5f
 
 
 def test_groups_by_nets_orientation_and_size():
-    merged, counts = merge_caps.merge(NETLIST)
+    merged, counts = merge_caps.merge(NETLIST, group=10)
     assert counts[("x", "in", "12.9u", "12.9u")] == 3
     assert counts[("in", "x", "12.9u", "12.9u")] == 1
     assert counts[("x", "in", "6.5u", "6.5u")] == 1
@@ -41,6 +41,17 @@ def test_every_unit_is_counted_once():
     _, counts = merge_caps.merge(NETLIST)
     units = sum(1 for line in NETLIST if " cap_cmim " in line)
     assert sum(counts.values()) == units == 6
+
+
+def test_runs_of_at_most_group_units():
+    lines = [f"X{k} x in cap_cmim l=12.9u w=12.9u" for k in range(25)]
+    merged, counts = merge_caps.merge(lines, group=10)
+    assert counts[("x", "in", "12.9u", "12.9u")] == 25
+    assert merged == ["X0 x in cap_cmim l=12.9u w=12.9u m=10",
+                      "X10 x in cap_cmim l=12.9u w=12.9u m=10",
+                      "X20 x in cap_cmim l=12.9u w=12.9u m=5"]
+    with pytest.raises(ValueError):
+        merge_caps.merge(lines, group=0)
 
 
 def test_netlist_without_units_fails():

@@ -2,14 +2,16 @@
 # ---------------------------------------------------------------------------
 # merge_caps.py   parallel cap_cmim units of a netlist as one instance
 # ---------------------------------------------------------------------------
-"""Merge cap_cmim units that share both nets and size into one instance.
+"""Merge cap_cmim units that share both nets and size into instances of
+at most GROUP units (10 unless given).
 
-usage: merge_caps.py IN OUT
+usage: merge_caps.py IN OUT [GROUP]
 
-The first unit of a group keeps its line and gets m=COUNT; the others are
-dropped. Every other line is copied unchanged. The kit's cap_cmim puts a
-55 mOhm resistor and a node in each unit, and hundreds of them on one
-high-impedance net spoil the transient's current balance there.
+The first unit of each run of GROUP keeps its line and gets m=COUNT; the
+others are dropped. Every other line is copied unchanged. The kit's
+cap_cmim puts a 55 mOhm resistor and a node in each unit: hundreds of them
+on one high-impedance net spoil the transient's current balance there, and
+one instance of hundreds spoils the operating point at slow_cold.
 """
 import sys
 
@@ -34,7 +36,7 @@ def parse(line):
     return words[0], words[1], words[2], params
 
 
-def merge(lines):
+def merge(lines, group=10):
     groups = {}
     order = []
     for index, line in enumerate(lines):
@@ -54,8 +56,15 @@ def merge(lines):
             groups[key].append(index)
     if not groups:
         raise ValueError(f"no {MODEL} instance found")
-    first = {indices[0]: len(indices) for indices in groups.values()}
-    dropped = {i for indices in groups.values() for i in indices[1:]}
+    if group < 1:
+        raise ValueError(f"group of {group} units")
+    first = {}
+    dropped = set()
+    for indices in groups.values():
+        for start in range(0, len(indices), group):
+            run = indices[start:start + group]
+            first[run[0]] = len(run)
+            dropped.update(run[1:])
     merged = []
     for index, line in enumerate(lines):
         if index in dropped:
@@ -67,10 +76,10 @@ def merge(lines):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         sys.exit(__doc__)
     lines = open(argv[1]).read().splitlines()
-    merged, counts = merge(lines)
+    merged, counts = merge(lines, int(argv[3]) if len(argv) == 4 else 10)
     open(argv[2], "w").write("\n".join(merged) + "\n")
     for (plus, minus, width, length), count in counts.items():
         print(f"{plus} {minus} {width} x {length}: {count} units")
