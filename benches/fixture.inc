@@ -11,11 +11,13 @@
 * powered up from zero with rsel = 1 (supplies ramped over 1 ms, settle
 * high until trel, test sequence idle), and the deck's operating point is
 * then solved with rsel = 0 from the node voltages at the end of that run.
-* The power-on run is made at gain low and vc = vc_on whatever the deck's
-* setting. The deck instantiates the channel as xch, with the 10 pF bus on out.
+* The power-on run is made at the gain g_on and vc = vc_on whatever the
+* deck's setting (low gain and 0 V, unless the deck sets them after this
+* include). The deck
+* instantiates the channel as xch, with the 10 pF bus on out.
 * iso_dc, inj_dc and pul_ac put the operating point and the AC runs in test
 * mode (the long-wait bench).
-.param rsel=1 trel=21m vc_on=0 iso_dc=0 inj_dc=0 pul_ac=0
+.param rsel=1 trel=21m vc_on=0 g_on=0 iso_dc=0 inj_dc=0 pul_ac=0
 
 * supplies and bias from the ramp node, with the ammeters vdd, vrf and vvc
 .include benches/ramp.inc
@@ -33,7 +35,7 @@ celec  src    elec   1n
 relec  elec   e_in   10k
 
 * controls through 1 kOhm with real edges
-egain  gset   0      ramp   0      {vdd*gsel*(1-rsel)}
+egain  gset   0      ramp   0      {vdd*(gsel*(1-rsel)+g_on*rsel)}
 rgain  gset   gain   1k
 viso   iset   0      dc {vdd*iso_dc} pwl(0 0 {tiso} 0 {tiso+2n} {vdd*(1-rsel)})
 riso   iset   iso    1k

@@ -3,6 +3,9 @@
 * ---------------------------------------------------------------------------
 * The including deck sets the parameters of the fixture first.
 .include benches/fixture.inc
+* power-on at the deck's own gain: the high gain's operating point does not
+* converge at slow_cold from the low gain's state
+.param g_on={gsel}
 xch    vdd 0 e_in out vref vc ibias pulse iso inj_en gain en settle channel
 cbus   out    0      10p
 .include benches/power_on.inc

@@ -363,6 +363,8 @@ is 301 x 434 um.
 12. Regression after C1 was turned round
 ========================================
 
+The causes were found and mended later (Section 13).
+
 The last whole sign-off run, after C1 and C3 were turned round and the
 core redrawn, gave correct AC figures at every corner but two regressions
 in transients. The whole-channel transient gain fell to 38.45 dB at tt
@@ -396,14 +398,19 @@ settled at 0.300 V with a 20 us maximum step and at 0.348 V with 50 us,
 which is 54 pA against 17 pA through the sink, while a DC sweep of the
 sink puts the gate current (about 20 pA) at 0.34 V. With one ideal
 capacitor each, or one cap_cmim instance with m = 300 and m = 80, vg
-settled at 0.341 V at either step. Every array (C1, C2, cs, cf) is now one
-instance with m. The layout script still draws m units, LVS merges them,
-and make layout writes the merged extraction that both configurations
-simulate (tools/merge_caps.py over the layout's Magic extraction). One
-mismatch draw for a whole array overstates the spread of C1 and C2, which
-moves the gain by less than 0.01 dB.
+settled at 0.341 V at either step. C1 as one instance of 300, however,
+lost the operating point at slow_cold (source stepping failed in the ac
+deck), where 300 units had converged. As 30 instances of 10 both hold: vg
+settled at 0.3429 V (20 us) and 0.3422 V (50 us), and the ac deck at
+slow_cold found its point with pre_out 5.0 mV from vref. C1 is now 30
+instances of m = 10, C2, cs and cf one instance each. The layout script
+still draws every unit, LVS merges them, and make layout writes the
+extraction merged the same way (tools/merge_caps.py, runs of at most 10
+units) that both configurations simulate. One mismatch draw for every 10
+units overstates the spread of C1 and C2, which moves the gain by less
+than 0.01 dB.
 
-Current tolerance. With C1 merged, its 0.18 mOhm resistor sits on x, and
+Current tolerance. With C1 merged into one instance, its 0.18 mOhm resistor sits on x, and
 the rounding of its two node voltages is about 0.6 pA of current, which
 fails ngspice's 1 pA tolerance of the devices on x at almost every Newton
 step: 16 iterations a time point after settle falls, and 6 minutes for
@@ -425,3 +432,12 @@ for 15 MOhm failed: the gate current of 96 um2 of thin oxide at 1.2 V is
 settle), ten times the gm, so rz can be 5 MOhm of rhigh (3.7 to 7.3 MOhm
 over corners and temperature). In the hand runs vg settled within 2 to
 10 ms at every corner and stayed within 0.2 mV at release.
+
+Operating points away from the power-on state. At slow_cold the fl deck's
+point at vc = 0.3 V and tran_hi's point at the high gain did not converge
+from the low end's power-on state moved by the typical shifts. The
+fixture now takes the power-on run's gain and control voltage from g_on
+and vc_on, and the starting values move by (gsel - g_on) and
+(vcv - vc_on). fl powers up at 0.3 V and takes the 0 V point from there
+(``make sim BENCH=fl CORNER=slow_cold``: 3.52 Hz and 317 Hz), and tran_hi
+powers up at the high gain.

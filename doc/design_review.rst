@@ -176,9 +176,10 @@ otherwise.
      - serious
      - settle pin: the servo becomes a gm-C integrator into cs, rs is
        bypassed and the PI input parked at vref, for 20 ms after the supply.
-     - Row startup: 1.98 ms at tt, 5.6 ms at slow, 1.06 ms at fast,
-       1.09 ms at slow_cold (schematic core, before the core was drawn).
-       After C1 was turned round it regressed (listed).
+     - Row startup on the extracted core (whole sign-off run of
+       2026-12-24, 10:17): 3.9 ms at tt, 272 ms at slow, 6.1 ms at fast,
+       0.8 ms at slow_cold, after the capacitor arrays were merged and
+       the settle-mode zero moved (case 8; design notes, Section 13).
    * - 2
      - No operating point at slow and slow_cold from the typical starting
        values.
@@ -187,7 +188,10 @@ otherwise.
        from the end of that run (design notes, Section 7).
      - ac, noise and the loop benches converge at all four corners on the
        extracted core (after C1 and C3 were turned round, design notes,
-       Section 7); fl at 0.3 V and step still fail at slow_cold (listed).
+       Section 7). With C1 as 30 instances of 10 units, step converges at
+       slow_cold (-1.50 %), and fl and tran_hi power up at their own end of
+       the range or gain setting (``make sim BENCH=fl CORNER=slow_cold``:
+       3.52 and 317 Hz).
    * - 3
      - Noise had no margin, 7.87 uV at tt against 8 uV.
      - serious
@@ -206,16 +210,17 @@ otherwise.
      - serious
      - Attenuating filter behind a unity-gain PI stage, one integrator at
        the crossing. Row pm_return, broken at the sink's gate.
-     - pm_ret at tt: 79 deg at 0.32 Hz (vc = 0 V), 93 deg at 8 mHz
-       (vc = 0.3 V).
+     - pm_ret in the whole run of 10:17: 80.0 deg at tt, 55.4 at slow,
+       71.1 at fast, 55.6 at slow_cold (vc = 0 V); 88 to 103 deg at
+       vc = 0.3 V.
    * - 6
      - Transients stopped at control edges.
      - serious
      - Controls with real edges from the power-on state; the transient
        benches run through the gain pin and the test edges.
-     - tran_hi, step and startup run at tt. The quiet run shows the
-       solver's 1 pA resolution at x (design notes, Section 8); row quiet
-       is unmet.
+     - tran, tran_hi, step and startup run at every corner. The error of
+       the transient balance at x came from the capacitor arrays' unit
+       nodes (design notes, Section 13); row quiet, see signoff/pending.
    * - 7
      - Reviewer: ri and rs are diode-connected pairs that fall 36 and 70
        times below their typical value at ff and 70 C, which moves the
@@ -229,10 +234,12 @@ otherwise.
      - Reviewer: the settle-mode zero of rz and cs lies at 11.7 kHz, so
        that loop crosses near 0.7 kHz with 19 to 42 deg, not at 60 Hz.
      - serious
-     - Proposed: rz near 10 MOhm. Not done; the start-up transients show
-       no lasting ringing.
-     - startup at the four corners settles within 6 ms; a settle-mode
-       loop-gain run is not built (listed).
+     - Done: rz of 5 MOhm rhigh with 1 uA more servo tail in start-up,
+       which gives the gm of a 15 MOhm zero at a tenth of the area.
+     - Schematic runs with ideal rz: 5 MOhm rang by 10 mV, 15 MOhm settled
+       cleanly at all four corners; with the built rz, vg settles in 2 to
+       10 ms (design notes, Section 13). A settle-mode loop-gain bench is
+       not built (listed).
    * - 9
      - Reviewer: at vc = 0 V the control's 1-unit device has under 120 mV
        of headroom at ff and 70 C, and lv leakage there is comparable to

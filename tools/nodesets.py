@@ -196,8 +196,8 @@ def main():
     nodes = power_on(corner, "base")
     gain = power_on(corner, "gain", {"egain": "egain  gset   0      ramp   0      {vdd}"})
     control = power_on(corner, "vc", {"evc": f"evc    vc_s   0      ramp   0      {VC_HIGH}"})
-    shifts = {"gsel": ("{}", nodes, gain),
-              "vcv": (f"({{}}-{vc_low:g})/{VC_HIGH - vc_low:g}", nodes, control)}
+    shifts = {"gsel": ("({}-g_on)", nodes, gain),
+              "vcv": (f"({{}}-vc_on)/{VC_HIGH - vc_low:g}", nodes, control)}
     write_includes(nodes, shifts)
 
 

@@ -32,38 +32,38 @@ The lv oxide tunnels, so the preamplifier's x-side input device drives about 20 
 
 ## 2. Results
 
-The table gives the figures of the last whole sign-off run of the channel (`signoff run signoff/orpfe.toml`, 2026-12-24, stopped after the corner runs of the benches below, before the mismatch samples at the other corners and the quiet, pm_ret and wait benches; pm_return and test_step_wait come from the .ci/run on a fresh clone of 2026-12-24), with the drawn core extracted in every row. Rows not met everywhere stand in signoff/pending with their reasons.
+The table gives the figures of the last whole sign-off run of the channel (`signoff run signoff/orpfe.toml`, 2026-12-24, started 10:17, SIGNOFF OPEN), with the drawn core extracted in every row. Three entries come from `make sim` runs made after it, because the fl and tran_hi decks were changed to power up at their own setting: fl at slow_cold, and tran_hi at slow_cold and tt. Rows not met everywhere stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
 | gain | 39 to 41 dB | 39.32 | 39.22 | 39.38 | 39.28 |
 | gain_high | 45 to 47 dB | 45.35 | 45.25 | 45.42 | 45.30 |
-| noise | at most 8 uV | 6.46 | 6.81 | 7.59 | 5.59 |
-| fl_lowest (vc = 0 V) | at most 5 Hz | 3.23 | 1.80 | 2.93 | no operating point at 0.3 V |
-| fl_highest (vc = 0.3 V) | at least 200 Hz | 317 | 250 | 393 | no operating point |
+| noise | at most 8 uV | 6.51 | 6.83 | 7.64 | 5.62 |
+| fl_lowest (vc = 0 V) | at most 5 Hz | 3.23 | 1.72 | 2.91 | 3.52 (make sim) |
+| fl_highest (vc = 0.3 V) | at least 200 Hz | 317 | 249 | 392 | 317 (make sim) |
 | fh, fh_high | at least 7 kHz | 79 k, 79 k | 64 k, 56 k | 97 k, 97 k | 120 k, 60 k |
-| test_step | within 3 % | -1.55 | -1.55 | -1.85 | no operating point |
-| pm_preamp | at least 55 deg | 125 | 125 | 123 | 131 |
+| test_step | within 3 % | -1.54 | -1.51 | -1.69 | -1.50 |
+| pm_preamp | at least 55 deg | 125 | 125 | 123 | 130 |
 | pm_stage2 | at least 55 deg | 83.9 | 84.8 | 81.4 | 85.7 |
 | pm_buffer | at least 55 deg | 78.2 | 80.4 | 73.4 | 87.1 |
 | power | at most 35 uW | 20.1 | | | |
-| function_tt, function | 39 to 41 dB | 38.45 (missed) | 37.93 (missed) | 37.18 (missed) | 39.05 |
-| function_high | 45 to 47 dB | 44.49 (missed) | 43.86 (missed) | 41.93 (missed) | 45.07 |
-| startup | at most 1000 ms | time step too small at 1.85 s | 1320 (missed) | time step too small | time step too small |
-| offset_mismatch | within 50 mV | -11.3 to +23.2 mV, 30 samples | | | |
-| gain_mismatch | 39 to 41 dB | 39.31, 30 samples | | | |
-| fl_spread (stretch) | at most 0.10 | 0.062, 30 samples | | | |
-| pm_return | at least 55 deg | 79.8 | 54.86 (missed) | 71.6 | 55.9 |
+| function_tt, function | 39 to 41 dB | 39.33 | 39.22 | 39.38 | 39.29 |
+| function_high | 45 to 47 dB | 45.37 | 45.24 | 45.40 | 45.33 (make sim) |
+| startup | at most 1000 ms | 3.9 | 272 | 6.1 | 0.8 |
+| offset_mismatch | within 50 mV | 18.7 mV, 30 samples | | | |
+| gain_mismatch | 39 to 41 dB | 39.29, 30 samples | | | |
+| fl_spread (stretch) | at most 0.10 | 0.063, 30 samples | | | |
+| pm_return | at least 55 deg | 80.0 | 55.4 | 71.1 | 55.6 |
 | test_step_wait | within 3 % | -1.55 | -1.51 | -1.66 | -1.43 |
-| quiet | at most 1 mV | 36.5 (`make sim BENCH=quiet`, missed) | | | |
+| quiet | at most 1 mV | 131.7 (missed) | 65.2 (missed) | 184.7 (missed) | 133.3 (missed) |
 
-Before C1 and C3 were turned round (design notes, Section 7), the start-up bench settled in 1.1 to 5.6 ms at all four corners and the transient gain read 39.28 dB at tt; the regression is listed. The drawn core alone passes DRC, LVS and core_gain at every corner (`signoff run signoff/pre_core.toml`, SIGNOFF PASS). The model and the channel logic are not built yet.
+The start-up and transient regressions after C1 was turned round came from the kit capacitor's per-unit node and from the settle-mode zero; both are mended (design notes, Section 13). The whole sign-off run took 37 minutes, over the 30 minutes that CI aims at; the quiet and start-up transients are the longest. The drawn core alone passes DRC, LVS and core_gain at every corner (`signoff run signoff/pre_core.toml`). The model and the channel logic are not built yet.
 
 ## 3. Running it
 
 The tools of the machine image are used as installed: ngspice with the kit's compiled models, Magic and KLayout for the drawn core, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-There are two sign-off configurations. signoff/orpfe.toml judges the channel, with the drawn core extracted in every row. signoff/pre_core.toml judges the drawn core alone: DRC in the kit's KLayout deck, LVS, extraction and the core_gain row. The specification also asks for a script of the project's own that measures two rules on the drawn core (LU.b, the substrate-tie distance, and the wide-metal spacing of Metal1 to TopMetal2). That script is not written. signoff's drc runs the kit's deck, which holds LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR, and the project writes no check that signoff makes, so the two rules are judged by signoff's drc alone.
+There are two sign-off configurations. signoff/orpfe.toml judges the channel, with the drawn core extracted in every row. signoff/pre_core.toml judges the drawn core alone: DRC in the kit's KLayout deck, LVS, extraction and the core_gain row. Both simulate the netlist that make layout writes: signoff's extraction of the layout (`signoff extract layout/extract.toml`), with each capacitor array merged by tools/merge_caps.py into instances of at most 10 units, as the schematic writes them (design notes, Section 13). The specification also asks for a script of the project's own that measures two rules on the drawn core (LU.b, the substrate-tie distance, and the wide-metal spacing of Metal1 to TopMetal2). That script is not written. signoff's drc runs the kit's deck, which holds LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR, and the project writes no check that signoff makes, so the two rules are judged by signoff's drc alone.
 
 Set up a fresh machine and run everything, as CI does:
 
