@@ -30,12 +30,17 @@ sim:
 review:
 	$(PYTHON) tools/review.py --corner $(CORNER)
 
-# each block's shortest review deck at the crossings, once outside CI
+# each block's shortest review deck at the crossings, once outside CI, and
+# the return's loop and the control range of the whole channel at fast and
+# hot at low supply (the fast corner's passives at 1.08 V and 70 C)
 CROSS_DECKS ?= bias_op prs_rf inj_op s2_op buf_dc
 crossings:
 	for corner in fast_hot_low ss_bcs ff_wcs; do \
 	  $(PYTHON) tools/review.py --corner $$corner $(CROSS_DECKS) || status=1; \
-	done; exit $${status:-0}
+	done; \
+	signoff sim $(CONFIG) pm_ret fl --corner fast --at vdd=1.08 --at temp=70 --at vref=0.54 \
+	  --out build/signoff/crossings || status=1; \
+	exit $${status:-0}
 
 # starting values of the operating point, after a change of the circuits
 nodesets:

@@ -90,6 +90,14 @@ def post_ac(path):
     return figures
 
 
+def post_mm(path):
+    """Gain at 1 kHz of the short sweep of a mismatch sample."""
+    vectors = read_wrdata(path)
+    frequency = _scale_of(vectors)
+    (response,) = _require(vectors, ["v(out)"], path)
+    return [("gain_db", gain_at(frequency, response, 1.0, 1e3))]
+
+
 def post_fl(path):
     """Low cut-off at both ends of the control range; the deck runs the high
     end (vc = 0.3 V) first, as ac1."""
@@ -278,6 +286,7 @@ KINDS = {
     "pm_channel": post_pm_channel,
     "return": post_return,
     "ac": post_ac,
+    "mm": post_mm,
     "fl": post_fl,
     "fl50": post_fl50,
     "noise": post_noise,

@@ -57,6 +57,35 @@ def test_ac_missing_vector(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# mm: 1 kHz gain of a mismatch sample's short sweep
+# ---------------------------------------------------------------------------
+
+FMM = np.logspace(np.log10(500), np.log10(2e3), 13)
+
+
+@pytest.mark.parametrize("gain", [100, 50])
+def test_mm(tmp_path, gain):
+    path = write(tmp_path / "mm.dat", "frequency", FMM, {"v(out)": band(FMM, gain, 1.0, 1e5)})
+    (name, value), = post.post_mm(path)
+    assert name == "gain_db"
+    assert value == pytest.approx(20 * np.log10(gain), abs=0.01)
+
+
+def test_mm_sweep_misses_1khz(tmp_path):
+    f = np.logspace(1, 2, 5)
+    path = write(tmp_path / "mm.dat", "frequency", f, {"v(out)": band(f, 100, 1.0, 1e5)})
+    with pytest.raises(MeasureError):
+        post.post_mm(path)
+
+
+def test_mm_garbled(tmp_path):
+    path = tmp_path / "mm.dat"
+    path.write_text("frequency v(out) v(out)\n1e3 oops 0\n")
+    with pytest.raises(WrdataError):
+        post.post_mm(str(path))
+
+
+# ---------------------------------------------------------------------------
 # fl: low cut-off at both ends of the control range, not swapped
 # ---------------------------------------------------------------------------
 
