@@ -55,6 +55,15 @@ Electrode               10 kOhm + 1 nF
 Bus load                10                  pF
 ======================  ==================  ========
 
+The return of the input device's gate current is stable at the four
+sign-off corners (typical at 27 C, slow at 1.08 V and 0 or 70 C, fast at
+1.32 V and 0 C), but not yet over the whole range of the table above: its
+phase margin is 29 degrees at the typical process and 70 C, it is unstable
+at the fast process, 1.08 V and 70 C, and at the fast process, 1.32 V and
+70 C it does not hold the input node (design notes, Section 14). Until
+that is mended, the channel is specified only at the four corners of
+Section 5.
+
 4. Start-up sequence
 ====================
 

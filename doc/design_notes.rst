@@ -441,3 +441,66 @@ and vc_on, and the starting values move by (gsel - g_on) and
 (vcv - vc_on). fl powers up at 0.3 V and takes the 0 V point from there
 (``make sim BENCH=fl CORNER=slow_cold``: 3.52 Hz and 317 Hz), and tran_hi
 powers up at the high gain.
+
+14. Sign-off time, the quiet row and the crossings
+==================================================
+
+Sign-off time. The whole run of 10:17 took 36 minutes; a hand-run copy of
+the tran deck at tt showed why. Its 6 ms run after the operating point
+had 5461 time points, 4455 of them in the first millisecond: the points of
+the power-on ramp (tools/ramp.py, one a microsecond) are breakpoints of
+every transient, flat or not. The ramp is now delayed past 1000 s when
+rsel = 0 (a PWL delay), and the same 1 ms of the tran deck took 208
+points. Each factorisation of those transients took 28 ms against 0.3 ms
+in the power-on run: with the default pivtol of 1e-13 the sparse solver
+refused, at the operating point, the diagonal pivots of the nodes held
+only by fA conductances and chose an ordering with heavy fill-in. With
+pivtol 1e-20 the factor time of that millisecond fell from 13.3 s to
+0.13 s and the figures stayed (``make sim`` at tt: gain 39.315 dB, noise
+6.507 uV, step -1.552 %, tran 39.333 dB, against 39.32, 6.51, -1.54 and
+39.33 in the run of 10:17). KLU was faster still in the transients but
+took six times the Newton iterations in the power-on run, and breaks
+.noise (tool notes), so the default solver stays. A ramp of 200 points
+made the power-on run four times shorter, but the operating point after
+it failed at slow_cold with the high gain (tran_hi); 333 and 500 points
+passed there, and the ramp keeps its 1000 points.
+
+Mismatch at every corner. The ac deck's full sweeps of both gains cost
+about 25 s a sample once the power-on run is done. The mismatch rows now
+read the mm bench: the same power-on run and operating point (pre_out
+offset) and a sweep from 500 Hz to 2 kHz at the low gain. Two samples at
+slow, fast and slow_cold by ``signoff sim ... mm --samples 2``: offsets
+5.3 to 10.7 mV, gains 39.229 to 39.399 dB.
+
+Quiet, fourth attempt. With the factorisation fast, the quiet transient at
+tt was run with abstol 1e-12, 1e-13 and 1e-14 (hand-run copies of the
+signoff deck): the bus moved 124, 119 and 131 mV, against 130.5 mV at
+1e-11. A 20 ms copy that saved the inner nodes shows how it starts: the
+bus, pre_out and the servo's nodes ramp together at 4 mV/ms from the first
+step, while x and in stay within 3 uV. 4 mV/ms on C2 is 3 pA into x, so
+the transient starts from an operating point whose balance at x is off by
+pA. An operating point with reltol 1e-5 and vntol 1e-7 found no point at
+all (source stepping failed), so the point is as good as double precision
+allows with the 55 mOhm plate resistors and the fA conductances in one
+matrix. The row stays unmet with its best figure.
+
+Crossings. ``make crossings`` ran every review deck at ff, 1.08 V, 70 C,
+at ss with bcs passives (1.08 V, 70 C) and at ff with wcs passives
+(1.32 V, 0 C): every deck ran (bias, control range, injector, stage 2,
+buffer). prs_rf gave fl at vc = 0 of 0.99, 2.53 and 2.58 Hz, and fl at
+0.3 V of 290, 292 and 341 Hz. The target now also runs the channel's
+pm_ret and fl at ff, 1.08 V, 70 C: fl_lowest 7.54 Hz (against 5),
+fl_highest 321 Hz, and the return's margin at vc = 0 V -25.7 deg with its
+crossing at 8.4 Hz: the loop is unstable there. At tt and 70 C
+(``signoff sim ... pm_ret --corner tt --at temp=70``) the margin is
+29.4 deg at 2.3 Hz, and at ff, 1.32 V, 70 C the return cannot hold x
+(pre_out 400 mV above vref at the operating point). The loop gain read
+from the same runs explains it: at tt and 27 C it falls as one integrator
+from 0.01 Hz to the crossing at 0.38 Hz; at 70 C its DC gain is twice as
+high and its first pole four times higher, so it crosses near 2 Hz, where
+x turns from the pseudo-resistor to C2 (the low cut-off, about 2 Hz at
+vc = 0) and adds its own 90 degrees. Both pseudo-resistor pairs of the
+servo, ri and rs, fall with temperature (the third review's case 7). The
+new row pm_return_hot keeps the case in the sign-off (tt and fast at
+70 C); the current-defined ri and rs are not built, and the row is
+listed.

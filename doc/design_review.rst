@@ -228,8 +228,13 @@ otherwise.
        paper, the loop crosses at 6.5 Hz with a negative margin there.
      - serious
      - Proposed: current-defined ri and rs, biased like the
-       pseudo-resistors. Not done in this change.
-     - pm_ret at the crossing ff, 1.08 V, 70 C not run yet; listed.
+       pseudo-resistors. Not built; row pm_return_hot (tt and fast at
+       70 C) keeps the case in the sign-off, and it is listed.
+     - Confirmed. ``make crossings`` (2026-12-24, 16:00): pm_ret at ff,
+       1.08 V, 70 C gave -25.7 deg at 8.4 Hz (vc = 0 V). ``signoff sim``
+       of pm_ret at tt and 70 C: 29.4 deg at 2.3 Hz; at ff, 1.32 V, 70 C
+       the return cannot hold x (pre_out 400 mV above vref). Design notes,
+       Section 14.
    * - 8
      - Reviewer: the settle-mode zero of rz and cs lies at 11.7 kHz, so
        that loop crosses near 0.7 kHz with 19 to 42 deg, not at 60 Hz.
@@ -247,9 +252,10 @@ otherwise.
      - serious
      - Proposed: lift the fixed gate to about 0.35 V and use long or
        thick-oxide devices where the reference flows.
-     - prs_rf copies at the crossing ff, 1.08 V, 70 C gave 0.99 Hz at the
-       low end (under 5 Hz, on the safe side); the project's crossings
-       target runs it again.
+     - ``make crossings`` (2026-12-24, 16:00): prs_rf gives 0.99 Hz at
+       vc = 0 V at ff, 1.08 V, 70 C, but the channel's fl bench there gives
+       fl_lowest 7.54 Hz against 5, with the return's loop unstable
+       (case 7). Not acted on; listed.
    * - 10
      - Reviewer: 75 pF of C1 against the electrode's 1 nF leaves 0.37 dB
        of the gain tolerance.
