@@ -504,3 +504,18 @@ servo, ri and rs, fall with temperature (the third review's case 7). The
 new row pm_return_hot keeps the case in the sign-off (tt and fast at
 70 C); the current-defined ri and rs are not built, and the row is
 listed.
+
+What a mend needs, from the same analysis (not built). The loop's
+unity-gain frequency is gm of the sink times the pseudo-resistance times
+the servo's integral gain, 1/(ri cf), times cc/cs above the filter's zero
+1/(rs cc). ri and rs are diode-connected pairs whose resistance falls
+tens of times from 27 C to 70 C, so both the integral gain and the zero
+move up to the crossing. An ri built like the pseudo-resistors (gates
+level-shifted by followers biased from vcb, the followers driven from
+vref, so that no follower gate lands on the servo's input) would track
+the pseudo-resistance and hold the crossing near gm/(2 pi cf) times
+cc/cs at every vc and temperature. rs cannot track vc (its zero must
+stay below the crossing at vc = 0.3 V as well), so it needs its own
+fixed-current bias, and a defined rs of about 3e13 Ohm is a device some
+600 um long whose well leaks into the filter's middle node when hot.
+These are the next design steps of the return.
