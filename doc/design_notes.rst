@@ -519,3 +519,14 @@ stay below the crossing at vc = 0.3 V as well), so it needs its own
 fixed-current bias, and a defined rs of about 3e13 Ohm is a device some
 600 um long whose well leaks into the filter's middle node when hot.
 These are the next design steps of the return.
+
+At ff, 1.32 V, 70 C the failure is of another kind (hand-run copy of the
+pm_ret deck with the operating point printed): the sink is off (vg at
+0.80 V, above x at 0.66 V), the servo's output sits at its rail
+(1.25 V), pre_out is at 1.06 V and the pseudo-resistor carries 7.9 pA
+from pre_out into x. x loses current there, which a sink cannot give
+back. In each x-side input finger the gate-source and gate-drain
+tunnelling currents have opposite signs (3.96 and -4.68 pA a finger),
+and the return sees only their difference, 0.72 pA a finger, whose size
+and sign move with the drain's voltage. A return that can also source
+current into x is the other step that this corner needs.
