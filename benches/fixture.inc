@@ -49,6 +49,8 @@ rpul   pset   pulse  1k
 vset   sset   0      dc 0 pwl(0 0 1m {vdd*rsel} {trel} {vdd*rsel} {trel+100n} 0)
 rset   sset   settle 1k
 
-* starting values and iteration limit of the operating point
-.option itl1=1000
+* starting values and iteration limit of the operating point: Newton
+* creeps on the fA nodes, and at slow_cold some mismatch samples need
+* up to a few thousand iterations from the power-on state (1000 were too few)
+.option itl1=5000
 .include benches/nodesets.inc

@@ -17,7 +17,10 @@ cbus   out    0      10p
 
 .control
 reset
-option abstol=1e-11
+* pivtol 1e-20 for this transient alone: the default refuses the diagonal
+* pivots of the fA nodes at the operating point and the ordering it picks
+* makes each factorisation about 100 times slower.
+option abstol=1e-11 pivtol=1e-20
 tran 1m 2 0 20m
 set wr_singlescale
 set wr_vecnames

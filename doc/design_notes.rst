@@ -458,7 +458,16 @@ only by fA conductances and chose an ordering with heavy fill-in. With
 pivtol 1e-20 the factor time of that millisecond fell from 13.3 s to
 0.13 s and the figures stayed (``make sim`` at tt: gain 39.315 dB, noise
 6.507 uV, step -1.552 %, tran 39.333 dB, against 39.32, 6.51, -1.54 and
-39.33 in the run of 10:17). KLU was faster still in the transients but
+39.33 in the run of 10:17). As an option of every run, however, it cost
+robustness in the CI run on a fresh clone (2026-12-24, 15:40, 16.5
+minutes in all): the operating point of pm_ret at slow_cold and of 11 of
+120 mismatch samples failed, and the step deck's transient stopped at the
+pulse edge at slow_cold. Hand-run copies of those decks passed with the
+default pivtol, or with 1e-15, and failed with 1e-16 and 1e-17, while
+the transients were fast only from 1e-16 down. pivtol is now 1e-20 in
+the long transients that follow an operating point (tran, tran_hi, quiet,
+power), set just before them, and the default everywhere else; the step
+deck keeps the default too (211 s at slow_cold). KLU was faster still in the transients but
 took six times the Newton iterations in the power-on run, and breaks
 .noise (tool notes), so the default solver stays. A ramp of 200 points
 made the power-on run four times shorter, but the operating point after
@@ -470,7 +479,21 @@ about 25 s a sample once the power-on run is done. The mismatch rows now
 read the mm bench: the same power-on run and operating point (pre_out
 offset) and a sweep from 500 Hz to 2 kHz at the low gain. Two samples at
 slow, fast and slow_cold by ``signoff sim ... mm --samples 2``: offsets
-5.3 to 10.7 mV, gains 39.229 to 39.399 dB.
+5.3 to 10.7 mV, gains 39.229 to 39.399 dB. In the CI run of 15:40 the
+operating point failed in 4 slow and 7 slow_cold samples. Three attempts,
+each a hand-run copy of the failing samples' decks: (1) the default
+pivtol brought back 3 slow_cold samples; (2) a power-on run of 0.3 s in
+place of 25 ms left slow_cold sample 11 settled (pre_out 0.8 mV from
+vref, vg 0.19 V) and its operating point still failed, while slow sample
+3 ended with pre_out 403 mV above vref, the return no longer holding x,
+as at ff and 70 C below; (3) an iteration limit of 20000 in place of
+1000 brought every slow_cold sample back (offsets -5.6 to 12.5 mV), at up
+to 210 s a sample, and left slow samples 3, 10 and 29 without a point
+(sample 23 ran for 16 minutes and was stopped); 5000 iterations were
+enough for the slowest slow_cold samples (11, 13, 26) and bound a failing
+slow sample to about 90 s. The fixture now allows 5000 iterations. At slow, a few mismatch samples
+lose the balance at x, the same failure as at ff and 70 C; the rows are
+listed.
 
 Quiet, fourth attempt. With the factorisation fast, the quiet transient at
 tt was run with abstol 1e-12, 1e-13 and 1e-14 (hand-run copies of the

@@ -230,7 +230,7 @@ otherwise.
      - Proposed: current-defined ri and rs, biased like the
        pseudo-resistors. Not built; row pm_return_hot (tt and fast at
        70 C) keeps the case in the sign-off, and it is listed.
-     - Confirmed. ``make crossings`` (2026-12-24, 16:00): pm_ret at ff,
+     - Confirmed. ``make crossings`` (2026-12-24, 15:05 to 15:19): pm_ret at ff,
        1.08 V, 70 C gave -25.7 deg at 8.4 Hz (vc = 0 V). ``signoff sim``
        of pm_ret at tt and 70 C: 29.4 deg at 2.3 Hz; at ff, 1.32 V, 70 C
        the return cannot hold x (pre_out 400 mV above vref). Design notes,
@@ -252,7 +252,7 @@ otherwise.
      - serious
      - Proposed: lift the fixed gate to about 0.35 V and use long or
        thick-oxide devices where the reference flows.
-     - ``make crossings`` (2026-12-24, 16:00): prs_rf gives 0.99 Hz at
+     - ``make crossings`` (2026-12-24, 15:05 to 15:19): prs_rf gives 0.99 Hz at
        vc = 0 V at ff, 1.08 V, 70 C, but the channel's fl bench there gives
        fl_lowest 7.54 Hz against 5, with the return's loop unstable
        (case 7). Not acted on; listed.
