@@ -14,12 +14,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# SIGNOFF OPEN passes, SIGNOFF FAIL or ERROR fails
+# SIGNOFF OPEN passes, SIGNOFF FAIL or ERROR fails. The core's sign-off
+# runs beside the channel's on two cores, and both logs are printed when
+# both have ended.
 signoff: layout
 	mkdir -p build
-	set -o pipefail; signoff run signoff/pre_core.toml 2>&1 | tee build/signoff_pre_core.log
+	signoff run signoff/pre_core.toml -j 2 > build/signoff_pre_core.log 2>&1 & core=$$!; \
+	  signoff run $(CONFIG) > build/signoff.log 2>&1; \
+	  wait $$core; \
+	  cat build/signoff_pre_core.log build/signoff.log
 	tail -n 1 build/signoff_pre_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=tt

@@ -84,29 +84,28 @@ as a large step at the electrode.
 5. Characteristics
 ==================
 
-The figures come from the sign-off run of ``bash .ci/run`` on 2026-12-23,
-on the schematic, at 1 kHz with 1 mV in, vc at 0.15 V and the gain pin low
-unless a row says otherwise. The slow corners have no figures yet, because
-ngspice finds no operating point there from the typical starting values.
+The figures come from the sign-off run of ``bash .ci/run`` on a fresh
+clone on 2026-12-24 (started 16:51), with the drawn core extracted and the
+other blocks as schematics, at 1 kHz with 1 mV in, vc at 0 V (the lowest
+setting) and the gain pin low unless a row says otherwise.
 
-=====================================  ==============  =======  =======
-Parameter                              Limit           tt       fast
-=====================================  ==============  =======  =======
-Midband gain (dB)                      39 to 41        39.54    39.58
-Midband gain, gain high (dB)           45 to 47        45.57    45.62
-Input-referred noise, 10 Hz-10 kHz     at most 8       7.87     7.65
+=====================================  ============  ======  ======  ======  =========
+Parameter                              Limit         tt      slow    fast    slow_cold
+=====================================  ============  ======  ======  ======  =========
+Midband gain (dB)                      39 to 41      39.32   39.22   39.38   39.28
+Midband gain, gain high (dB)           45 to 47      45.35   45.25   45.42   45.30
+Input-referred noise, 10 Hz-10 kHz     at most 8     6.51    6.83    7.64    5.62
 (uV rms)
-Low cut-off, vc = 0.15 V (Hz)          at most 5       2.78     35.6
-Low cut-off, vc = 0.5 V (Hz)           at least 200    338      2380
-High cut-off, both gains (kHz)         at least 7      114      144
-Test step error (%)                    within 3        -0.50    -0.79
-Supply power, bias included (uW)       at most 35      20.1
-Transient gain, gain low (dB)          39 to 41        39.51    39.52
-Transient gain, gain high (dB)         45 to 47        45.54    45.56
-=====================================  ==============  =======  =======
-
-The low cut-off at the low end of vc misses its limit at fast; the range of
-vc is not yet final.
+Low cut-off, vc = 0 V (Hz)             at most 5     3.23    1.73    2.91    3.52
+Low cut-off, vc = 0.3 V (Hz)           at least 200  317     249     392     317
+High cut-off, gain low (kHz)           at least 7    79      64      97      120
+High cut-off, gain high (kHz)          at least 7    79      56      97      60
+Test step error (%)                    within 3      -1.56   -1.52   -1.66   -1.49
+Supply power, bias included (uW)       at most 35    20.1
+Transient gain, gain low (dB)          39 to 41      39.33   39.21   39.37   39.30
+Transient gain, gain high (dB)         45 to 47      45.37   45.24   45.40   45.33
+Start-up to within 50 mV (ms)          at most 1000  3.9     272     6.1     0.8
+=====================================  ============  ======  ======  ======  =========
 
 The gain and the input-referred noise density at tt are drawn below from
 the same run by tools/plots.py.

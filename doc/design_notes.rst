@@ -507,13 +507,13 @@ all (source stepping failed), so the point is as good as double precision
 allows with the 55 mOhm plate resistors and the fA conductances in one
 matrix. The row stays unmet with its best figure.
 
-Crossings. ``make crossings`` ran every review deck at ff, 1.08 V, 70 C,
+Crossings. ``make crossings`` (2026-12-24, 16:51 to 17:01) ran every review deck at ff, 1.08 V, 70 C,
 at ss with bcs passives (1.08 V, 70 C) and at ff with wcs passives
 (1.32 V, 0 C): every deck ran (bias, control range, injector, stage 2,
 buffer). prs_rf gave fl at vc = 0 of 0.99, 2.53 and 2.58 Hz, and fl at
 0.3 V of 290, 292 and 341 Hz. The target now also runs the channel's
 pm_ret and fl at ff, 1.08 V, 70 C: fl_lowest 7.54 Hz (against 5),
-fl_highest 321 Hz, and the return's margin at vc = 0 V -25.7 deg with its
+fl_highest 321 Hz, and the return's margin at vc = 0 V -25.6 deg with its
 crossing at 8.4 Hz: the loop is unstable there. At tt and 70 C
 (``signoff sim ... pm_ret --corner tt --at temp=70``) the margin is
 29.4 deg at 2.3 Hz, and at ff, 1.32 V, 70 C the return cannot hold x

@@ -176,8 +176,8 @@ otherwise.
      - serious
      - settle pin: the servo becomes a gm-C integrator into cs, rs is
        bypassed and the PI input parked at vref, for 20 ms after the supply.
-     - Row startup on the extracted core (whole sign-off run of
-       2026-12-24, 10:17): 3.9 ms at tt, 272 ms at slow, 6.1 ms at fast,
+     - Row startup on the extracted core (CI run on a fresh clone,
+       2026-12-24, 16:51): 3.9 ms at tt, 272 ms at slow, 6.1 ms at fast,
        0.8 ms at slow_cold, after the capacitor arrays were merged and
        the settle-mode zero moved (case 8; design notes, Section 13).
    * - 2
@@ -188,31 +188,34 @@ otherwise.
        from the end of that run (design notes, Section 7).
      - ac, noise and the loop benches converge at all four corners on the
        extracted core (after C1 and C3 were turned round, design notes,
-       Section 7). With C1 as 30 instances of 10 units, step converges at
-       slow_cold (-1.50 %), and fl and tran_hi power up at their own end of
-       the range or gain setting (``make sim BENCH=fl CORNER=slow_cold``:
-       3.52 and 317 Hz).
+       Section 7). In the CI run of 16:51 every bench finds its point at
+       all four corners (step at slow_cold -1.49 %, fl at slow_cold 3.52 and
+       317 Hz), with 5000 Newton iterations allowed; 4 of 30 mismatch
+       samples at slow find none (design notes, Section 14; listed).
    * - 3
      - Noise had no margin, 7.87 uV at tt against 8 uV.
      - serious
      - C1 of 300 units and C2 of 3.
-     - noise: 6.46 uV at tt, with the groups printed.
+     - noise in the CI run of 16:51: 6.51 uV at tt, 6.83 at slow, 7.64 at
+       fast, 5.62 at slow_cold, with the groups printed.
    * - 4
      - The low end of the control range moved with the corner (35.6 Hz
        at fast).
      - serious
      - Replica-based control block, vc range 0 to 0.3 V.
      - prs_rf at the four corners: 2.1 to 3.2 Hz at 0 V, 249 to 389 Hz at
-       0.3 V; fl at tt 3.24 and 318 Hz.
+       0.3 V; fl on the channel in the CI run of 16:51: 1.73 to 3.52 Hz
+       and 249 to 392 Hz at the four corners, 7.54 Hz at the low end at
+       ff, 1.08 V, 70 C (case 9).
    * - 5
      - The return's own loop was never judged; the bus rang at 20 s
        periods.
      - serious
      - Attenuating filter behind a unity-gain PI stage, one integrator at
        the crossing. Row pm_return, broken at the sink's gate.
-     - pm_ret in the whole run of 10:17: 80.0 deg at tt, 55.4 at slow,
+     - pm_ret in the CI run of 16:51: 80.0 deg at tt, 55.4 at slow,
        71.1 at fast, 55.6 at slow_cold (vc = 0 V); 88 to 103 deg at
-       vc = 0.3 V.
+       vc = 0.3 V. Not at 70 C: case 7.
    * - 6
      - Transients stopped at control edges.
      - serious
@@ -230,8 +233,8 @@ otherwise.
      - Proposed: current-defined ri and rs, biased like the
        pseudo-resistors. Not built; row pm_return_hot (tt and fast at
        70 C) keeps the case in the sign-off, and it is listed.
-     - Confirmed. ``make crossings`` (2026-12-24, 15:05 to 15:19): pm_ret at ff,
-       1.08 V, 70 C gave -25.7 deg at 8.4 Hz (vc = 0 V). ``signoff sim``
+     - Confirmed. ``make crossings`` (2026-12-24, 16:51): pm_ret at ff,
+       1.08 V, 70 C gave -25.6 deg at 8.4 Hz (vc = 0 V). ``signoff sim``
        of pm_ret at tt and 70 C: 29.4 deg at 2.3 Hz; at ff, 1.32 V, 70 C
        the return cannot hold x (pre_out 400 mV above vref). Design notes,
        Section 14.
@@ -252,7 +255,7 @@ otherwise.
      - serious
      - Proposed: lift the fixed gate to about 0.35 V and use long or
        thick-oxide devices where the reference flows.
-     - ``make crossings`` (2026-12-24, 15:05 to 15:19): prs_rf gives 0.99 Hz at
+     - ``make crossings`` (2026-12-24, 16:51): prs_rf gives 0.99 Hz at
        vc = 0 V at ff, 1.08 V, 70 C, but the channel's fl bench there gives
        fl_lowest 7.54 Hz against 5, with the return's loop unstable
        (case 7). Not acted on; listed.
@@ -261,7 +264,7 @@ otherwise.
        of the gain tolerance.
      - serious
      - Kept; the gain rows hold with the OTA's gain.
-     - ac on the extracted core: 39.32 dB at tt, 39.22 dB at slow, 39.38 dB
+     - ac on the extracted core (CI run of 16:51): 39.32 dB at tt, 39.22 dB at slow, 39.38 dB
        at fast, 39.28 dB at slow_cold.
    * - 11
      - Reviewer: thick-oxide sink and follower sinks lie outside the

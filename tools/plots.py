@@ -42,9 +42,9 @@ def main(argv):
     axes.semilogx(frequency, magnitude_db(ac, "ac1.v(out)"), label="gain pin low")
     axes.semilogx(frequency, magnitude_db(ac, "ac2.v(out)"), label="gain pin high")
     frequency = next(iter(fl.values()))
-    axes.semilogx(frequency, magnitude_db(fl, "ac2.v(out)"), "--", label="vc = 0.5 V")
+    axes.semilogx(frequency, magnitude_db(fl, "ac1.v(out)"), "--", label="vc = 0.3 V")
     axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", ylim=(0, 50),
-             title="orpfe gain at tt, vc = 0.15 V unless marked")
+             title="orpfe gain at tt, vc = 0 V unless marked")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="lower center")
     figure.tight_layout()

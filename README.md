@@ -32,32 +32,33 @@ The lv oxide tunnels, so the preamplifier's x-side input device drives about 20 
 
 ## 2. Results
 
-The table gives the figures of the last whole sign-off run of the channel (`signoff run signoff/orpfe.toml`, 2026-12-24, started 10:17, SIGNOFF OPEN), with the drawn core extracted in every row. Three entries come from `make sim` runs made after it, because the fl and tran_hi decks were changed to power up at their own setting: fl at slow_cold, and tran_hi at slow_cold and tt. Rows not met everywhere stand in signoff/pending with their reasons.
+The table gives the figures of the last whole sign-off run of the channel, made by `bash .ci/run` on a fresh clone with an empty HOME (2026-12-24, started 16:51, SIGNOFF OPEN, 28.5 minutes for the whole CI run while `make crossings` ran beside it), with the drawn core extracted in every row. Rows not met everywhere stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
 | gain | 39 to 41 dB | 39.32 | 39.22 | 39.38 | 39.28 |
 | gain_high | 45 to 47 dB | 45.35 | 45.25 | 45.42 | 45.30 |
 | noise | at most 8 uV | 6.51 | 6.83 | 7.64 | 5.62 |
-| fl_lowest (vc = 0 V) | at most 5 Hz | 3.23 | 1.72 | 2.91 | 3.52 (make sim) |
-| fl_highest (vc = 0.3 V) | at least 200 Hz | 317 | 249 | 392 | 317 (make sim) |
+| fl_lowest (vc = 0 V) | at most 5 Hz | 3.23 | 1.73 | 2.91 | 3.52 |
+| fl_highest (vc = 0.3 V) | at least 200 Hz | 317 | 249 | 392 | 317 |
 | fh, fh_high | at least 7 kHz | 79 k, 79 k | 64 k, 56 k | 97 k, 97 k | 120 k, 60 k |
-| test_step | within 3 % | -1.54 | -1.51 | -1.69 | -1.50 |
+| test_step | within 3 % | -1.56 | -1.52 | -1.66 | -1.49 |
 | pm_preamp | at least 55 deg | 125 | 125 | 123 | 130 |
 | pm_stage2 | at least 55 deg | 83.9 | 84.8 | 81.4 | 85.7 |
 | pm_buffer | at least 55 deg | 78.2 | 80.4 | 73.4 | 87.1 |
 | power | at most 35 uW | 20.1 | | | |
-| function_tt, function | 39 to 41 dB | 39.33 | 39.22 | 39.38 | 39.29 |
-| function_high | 45 to 47 dB | 45.37 | 45.24 | 45.40 | 45.33 (make sim) |
+| function_tt, function | 39 to 41 dB | 39.33 | 39.21 | 39.37 | 39.30 |
+| function_high | 45 to 47 dB | 45.37 | 45.24 | 45.40 | 45.33 |
 | startup | at most 1000 ms | 3.9 | 272 | 6.1 | 0.8 |
-| offset_mismatch | within 50 mV | 18.7 mV, 30 samples | | | |
-| gain_mismatch | 39 to 41 dB | 39.29, 30 samples | | | |
+| offset_mismatch, 30 samples | within 50 mV | -12.8 to 18.7 | -5.8 to 18.6, 4 samples without a point (missed) | -11.9 to 19.6 | -13.2 to 19.0 |
+| gain_mismatch, 30 samples | 39 to 41 dB | 39.29 to 39.33 | 39.19 to 39.24, same 4 missing (missed) | 39.36 to 39.40 | 39.25 to 39.30 |
 | fl_spread (stretch) | at most 0.10 | 0.063, 30 samples | | | |
 | pm_return | at least 55 deg | 80.0 | 55.4 | 71.1 | 55.6 |
+| pm_return_hot (70 C) | at least 55 deg | 29.4 (missed) | | no operating point (missed) | |
 | test_step_wait | within 3 % | -1.55 | -1.51 | -1.66 | -1.43 |
-| quiet | at most 1 mV | 131.7 (missed) | 65.2 (missed) | 184.7 (missed) | 133.3 (missed) |
+| quiet | at most 1 mV | 139.8 (missed) | 49.2 (missed) | 147.9 (missed) | 140.0 (missed) |
 
-The start-up and transient regressions after C1 was turned round came from the kit capacitor's per-unit node and from the settle-mode zero; both are mended (design notes, Section 13). The whole sign-off run took 37 minutes, over the 30 minutes that CI aims at; the quiet and start-up transients are the longest. The drawn core alone passes DRC, LVS and core_gain at every corner (`signoff run signoff/pre_core.toml`). The model and the channel logic are not built yet.
+The benches run in a fraction of their old time: the power-on ramp's breakpoints are moved out of the measurement runs, and the long transients after an operating point use a pivot tolerance that keeps the sparse solver's ordering (design notes, Section 14). The return of the input device's gate current holds at the four corners but not when hot: at 70 C its margin is 29 degrees at the typical process, it is unstable at ff, 1.08 V, 70 C, at ff, 1.32 V, 70 C and in 4 of 30 mismatch samples at slow it loses the balance at x (design notes, Section 14). The drawn core alone passes DRC, LVS and core_gain at every corner (`signoff run signoff/pre_core.toml`). The model and the channel logic are not built yet.
 
 ## 3. Running it
 
@@ -73,7 +74,7 @@ Run the tests and the whole sign-off again on a machine that is set up:
 
     make test
 
-While designing, `make sim BENCH=ac CORNER=tt` runs one bench at one corner, `make review CORNER=tt` runs the design-review decks of benches/review, `make crossings` runs the blocks' review decks at the crossings outside the sign-off corners, `make layout` draws the core into build/layout/pre_core.gds, and `make nodesets` writes the operating-point starting values again after a change of the circuits.
+While designing, `make sim BENCH=ac CORNER=tt` runs one bench at one corner, `make review CORNER=tt` runs the design-review decks of benches/review, `make crossings` runs the blocks' review decks at the crossings outside the sign-off corners and the channel's return loop and control range at ff, 1.08 V, 70 C, `make layout` draws the core into build/layout/pre_core.gds, and `make nodesets` writes the operating-point starting values again after a change of the circuits.
 
 ## 4. Layout of the repository
 
