@@ -32,7 +32,7 @@ The lv oxide tunnels, so the preamplifier's x-side input device drives about 20 
 
 ## 2. Results
 
-The table gives the figures of the last whole sign-off run of the channel, made by `bash .ci/run` on a fresh clone with an empty HOME (2026-12-24, started 16:51, SIGNOFF OPEN, 28.5 minutes for the whole CI run while `make crossings` ran beside it), with the drawn core extracted in every row. Rows not met everywhere stand in signoff/pending with their reasons.
+The table gives the figures of the last whole sign-off run of the channel, made by `bash .ci/run` on a fresh clone with an empty HOME (2026-12-24, started 16:51, SIGNOFF OPEN, 28.5 minutes for the whole CI run while `make crossings` ran beside it; the run of 17:35 after the two sign-offs were set side by side gave the same figures in 27.4 minutes), with the drawn core extracted in every row. Rows not met everywhere stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | slow | fast | slow_cold |
 |---|---|---|---|---|---|
