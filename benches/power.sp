@@ -13,9 +13,7 @@ cbus   out    0      10p
 
 .control
 reset
-* pivtol 1e-20 for this transient alone: the default refuses the diagonal
-* pivots of the fA nodes at the operating point and the ordering it picks
-* makes each factorisation about 100 times slower.
+* pivtol 1e-20 for this transient alone (design notes, Section 14)
 option abstol=1e-11 pivtol=1e-20
 tran 2u 2m
 let pre_start_mv = 1000*(v(xch.pre_out)[0] - v(vref)[0])

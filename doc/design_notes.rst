@@ -467,8 +467,8 @@ default pivtol, or with 1e-15, and failed with 1e-16 and 1e-17, while
 the transients were fast only from 1e-16 down. pivtol is now 1e-20 in
 the long transients that follow an operating point (tran, tran_hi, quiet,
 power), set just before them, and the default everywhere else; the step
-deck keeps the default too (211 s at slow_cold). KLU was faster still in the transients but
-took six times the Newton iterations in the power-on run, and breaks
+deck keeps the default too (211 s at slow_cold). KLU was faster still in
+the transients but took six times the Newton iterations in the power-on run, and breaks
 .noise (tool notes), so the default solver stays. A ramp of 200 points
 made the power-on run four times shorter, but the operating point after
 it failed at slow_cold with the high gain (tran_hi); 333 and 500 points
@@ -491,8 +491,8 @@ as at ff and 70 C below; (3) an iteration limit of 20000 in place of
 to 210 s a sample, and left slow samples 3, 10 and 29 without a point
 (sample 23 ran for 16 minutes and was stopped); 5000 iterations were
 enough for the slowest slow_cold samples (11, 13, 26) and bound a failing
-slow sample to about 90 s. The fixture now allows 5000 iterations. At slow, a few mismatch samples
-lose the balance at x, the same failure as at ff and 70 C; the rows are
+slow sample to about 90 s. The fixture now allows 5000 iterations. At
+slow, a few mismatch samples lose the balance at x, the same failure as at ff and 70 C; the rows are
 listed.
 
 Quiet, fourth attempt. With the factorisation fast, the quiet transient at
@@ -507,8 +507,8 @@ all (source stepping failed), so the point is as good as double precision
 allows with the 55 mOhm plate resistors and the fA conductances in one
 matrix. The row stays unmet with its best figure.
 
-Crossings. ``make crossings`` (2026-12-24, 16:51 to 17:01) ran every review deck at ff, 1.08 V, 70 C,
-at ss with bcs passives (1.08 V, 70 C) and at ff with wcs passives
+Crossings. ``make crossings`` (2026-12-24, 16:51 to 17:01) ran every
+review deck at ff, 1.08 V, 70 C, at ss with bcs passives (1.08 V, 70 C) and at ff with wcs passives
 (1.32 V, 0 C): every deck ran (bias, control range, injector, stage 2,
 buffer). prs_rf gave fl at vc = 0 of 0.99, 2.53 and 2.58 Hz, and fl at
 0.3 V of 290, 292 and 341 Hz. The target now also runs the channel's
@@ -519,7 +519,7 @@ crossing at 8.4 Hz: the loop is unstable there. At tt and 70 C
 29.4 deg at 2.3 Hz, and at ff, 1.32 V, 70 C the return cannot hold x
 (pre_out 400 mV above vref at the operating point). The loop gain read
 from the same runs explains it: at tt and 27 C it falls as one integrator
-from 0.01 Hz to the crossing at 0.38 Hz; at 70 C its DC gain is twice as
+from 0.01 Hz to the crossing at 0.38 Hz; at 70 C its DC gain is 1.8 times as
 high and its first pole four times higher, so it crosses near 2 Hz, where
 x turns from the pseudo-resistor to C2 (the low cut-off, about 2 Hz at
 vc = 0) and adds its own 90 degrees. Both pseudo-resistor pairs of the
@@ -550,6 +550,8 @@ pm_ret deck with the operating point printed): the sink is off (vg at
 from pre_out into x. x loses current there, which a sink cannot give
 back. In each x-side input finger the gate-source and gate-drain
 tunnelling currents have opposite signs (3.96 and -4.68 pA a finger),
-and the return sees only their difference, 0.72 pA a finger, whose size
-and sign move with the drain's voltage. A return that can also source
+and the return sees only their difference, 0.72 pA a finger, which
+depends on the drain's voltage; which way that difference flows was read
+from the node balance above, not from the model's sign convention. A
+return that can also source
 current into x is the other step that this corner needs.
