@@ -1,11 +1,13 @@
 * ---------------------------------------------------------------------------
 * channel_open.inc   the channel with its two loops open for injection
 * ---------------------------------------------------------------------------
-* circuits/channel.sp with two 0 V probes: vloop between the preamplifier
-* OTA's output (ota) and pre_out, and vgate between the return's filter (vg)
-* and its sink's gate. Node names are the channel's, so the fixture's
-* starting values apply. tests/test_benches.py holds the instance lines equal
-* to the channel's.
+* circuits/channel.sp with two of Tian's probes, each a 0 V source and a
+* current source into its load side. vloop and iloop open the preamplifier
+* between the OTA's output (ota) and pre_out. vsense and isense open the
+* gate-current return at its sense port, which every path of that loop
+* passes, with sense as the load and pre_out as the driver. Node names are
+* the channel's, so the fixture's starting values apply.
+* tests/test_benches.py holds the instance lines equal to the channel's.
 
 .subckt channel_open vdd vss e_in out vref vc ibias pulse iso inj_en gain en settle
 
@@ -13,14 +15,15 @@ xbias vdd vss ibias ib_pre ib_s2 ib_buf ib_aux ib_vc bias
 xvctl vdd vss vc vcb ib_vc vref vctl
 xinj  vdd vss e_in in inj pulse vref iso inj_en injector
 xpre  vdd vss in inj x pre_out ota vref vcb ib_pre pre_core
-xgcr  vdd vss x pre_out vref ib_aux settle vg gate gcr
+xgcr  vdd vss x sense vref vcb ib_aux settle gcr
 xs2   vdd vss pre_out s2_out vref ib_s2 gain stage2
 xbuf  vdd vss s2_out out out en ib_buf buffer
 
 * probes, AC set by the deck
 vloop  pre_out ota  dc 0 ac 0
 iloop  vss  pre_out dc 0 ac 0
-vgate  gate  vg     dc 0 ac 0
+vsense sense pre_out dc 0 ac 0
+isense vss  sense dc 0 ac 0
 
 * estimated wire loads
 cw_pre     pre_out vss  40f

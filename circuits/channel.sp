@@ -10,7 +10,7 @@ xbias vdd vss ibias ib_pre ib_s2 ib_buf ib_aux ib_vc bias
 xvctl vdd vss vc vcb ib_vc vref vctl
 xinj  vdd vss e_in in inj pulse vref iso inj_en injector
 xpre  vdd vss in inj x pre_out pre_out vref vcb ib_pre pre_core
-xgcr  vdd vss x pre_out vref ib_aux settle vg vg gcr
+xgcr  vdd vss x pre_out vref vcb ib_aux settle gcr
 xs2   vdd vss pre_out s2_out vref ib_s2 gain stage2
 xbuf  vdd vss s2_out out out en ib_buf buffer
 

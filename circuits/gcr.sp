@@ -1,64 +1,107 @@
 * ---------------------------------------------------------------------------
-* gcr.sp   gate-current return for the preamplifier input node
+* gcr.sp   two-way gate-current return for the preamplifier input node
 * ---------------------------------------------------------------------------
-* The x-side input device sources tens of pA of tunnelling current into x,
-* far more than the pseudo-resistors can carry. A slow loop senses pre_out
-* against vref and sets the gate of a thick-oxide PMOS that sinks exactly
-* that current from x. The servo amplifier is a unity-gain PI stage; the
-* network rs, cc, cs behind it attenuates its output about 300 times above
-* 1 Hz, so that the loop crosses below the low cut-off with one integrator.
-* In start-up (settle high) the servo amplifier becomes a gm-C integrator
-* into cs, rs is bypassed, and the loop has two integrators (C2 and cs).
-* rz in series with cs puts their zero near 3 krad/s, below the crossing,
-* so vg finds the sink current within 5 ms without ringing. cf then holds
-* vg - vref, the integral state that normal operation needs, so release
-* causes no step. The sink's gate is its own port (gate), tied to vg one
-* level up, so that a testbench can open the loop there.
-* An lv NMOS cannot serve as the sink: it leaks tens of pA at Vgs = 0. The
-* sink's gate vg is held by rs and capacitors only, because an lv gate
-* there would draw more than rs can carry at slow_cold.
+* x gains tens of pA from the input device's tunnelling at most corners and
+* loses up to about 35 pA at the fast process when hot, so the return has a
+* sink and a source, each closed by its own integrator on sense (pre_out).
+* The sink integrator holds sense at vref - 15 mV and the source integrator
+* at vref + 15 mV (references rl and rh, 50 nA through 300 kOhm), so only one
+* of them is active and the other rests at the rail that turns its device
+* off. In the band between them the feedback pseudo-resistors carry what is
+* left. The offsets come from resistors and not from the input pairs, so the
+* start-up tail current moves no balance point and release causes no step.
+*
+* Each integrator input resistor ri is a pseudo-resistor pair biased like the
+* feedback pair (prs) from vcb, 1/40 of its width-to-length ratio. The loop
+* crossing is then gm of the return device over 40 cf, whatever vc and the
+* temperature, and it sits below a fifth of the low cut-off for 40 pA.
+* No attenuator follows the integrators: the loop has one integrator and
+* the low cut-off's pole, and the gate noise is held down by the input pairs'
+* area instead.
+*
+* In start-up (settle high) ri is bypassed, rz goes in series with cf and the
+* tails get 300 nA more, so each integrator becomes a gm-C stage with a zero
+* and the return finds its current within milliseconds. A diode pair across
+* rz lets large steps slew at the tail current.
 
-.subckt gcr vdd vss x pre_out vref ib settle vg gate
-
-* ---------------------------------------------------------------------------
-* servo amplifier, 5T OTA
-* ---------------------------------------------------------------------------
-xmib  ib   ib   vdd  vdd  sg13_lv_pmos w=1u    l=4u        ; 250 nA diode
-xmt   t    ib   vdd  vdd  sg13_lv_pmos w=0.2u  l=4u        ; 50 nA tail, 1/5 of the diode
-xmtb  t    ib   tb   vdd  sg13_lv_pmos w=4u    l=4u        ; 1 uA more tail in start-up, for the gm that a small rz needs
-xstb  tb   settleb vdd vdd sg13_lv_pmos w=1u   l=0.13u     ; start-up tail switch
-xmp   d1   pre_out t t    sg13_lv_pmos w=0.5u  l=0.5u      ; + input
-xmn   va   vn   t    t    sg13_lv_pmos w=0.5u  l=0.5u      ; - input, small gate so vn leaks only fA
-xml1  d1   d1   vss  vss  sg13_lv_nmos w=0.5u  l=4u        ; mirror load
-xml2  va   d1   vss  vss  sg13_lv_nmos w=0.5u  l=4u        ; mirror load, output side
+.subckt gcr vdd vss x sense vref vcb ib settle
 
 * ---------------------------------------------------------------------------
-* PI stage, unity proportional gain, integral zero near 3 Hz
+* Bias
 * ---------------------------------------------------------------------------
-xri1  ri   ri   vref ri   sg13_lv_pmos w=1u    l=1u        ; rin, 2.7e10 Ohm, carries the 14 fA gate current of xmn at slow_cold
-xri2  ri   ri   vn   ri   sg13_lv_pmos w=1u    l=1u        ; matched to xri1
-xcf   va   vn   cap_cmim w=12.9u l=12.9u m=8           ; cf, 2 pF
+xmib  ib    ib      vdd  vdd  sg13_lv_pmos w=20u   l=4u      ; 250 nA diode, wide so the mirrors stay in weak inversion
+xmts  ts    ib      vdd  vdd  sg13_lv_pmos w=16u   l=4u      ; 200 nA tail, sink integrator, 0.1 V of headroom at 1.08 V
+xmto  to    ib      vdd  vdd  sg13_lv_pmos w=16u   l=4u      ; 200 nA tail, source integrator
+xmfo  vgo   ib      vdd  vdd  sg13_lv_pmos w=4u    l=4u      ; 50 nA into the source gate follower
+xmrh  rh    ib      vdd  vdd  sg13_lv_pmos w=4u    l=4u      ; 50 nA into rh
+xmd   dn    ib      vdd  vdd  sg13_lv_pmos w=4u    l=4u      ; 50 nA into the NMOS diode
+xnd   dn    dn      vss  vss  sg13_lv_nmos w=1u    l=8u      ; 50 nA diode
+xnrl  rl    dn      vss  vss  sg13_lv_nmos w=1u    l=8u      ; 50 nA out of rl
+xrh   rh    vref    vss  rhigh w=0.5u l=92u                  ; 300 kOhm, rh 15 mV above vref
+xrl   vref  rl      vss  rhigh w=0.5u l=92u                  ; 300 kOhm, rl 15 mV below vref
 
 * ---------------------------------------------------------------------------
-* Attenuating loop filter and return device
+* Input resistors, a pair to each integrator
 * ---------------------------------------------------------------------------
-* rs carries no DC current, since the sink is thick oxide. cs and cc have
-* their bottom plates on vg, because the kit's 55 mOhm top-plate resistor on
-* a node of fA conductance stops the operating point converging.
-xrs1  rs   rs   va   rs   sg13_lv_pmos w=0.15u l=112u      ; rs, about 1.8e13 Ohm with xrs2, sets the filter's corners
-xrs2  rs   rs   vg   rs   sg13_lv_pmos w=0.15u l=112u      ; matched to xrs1
-xcc   va   vg   cap_cmim w=6.5u l=6.5u                     ; cc, 68 fF, with cs a high-frequency gain of 1/300
-xcs   cb   vg   cap_cmim w=12.9u l=12.9u m=80          ; cs, 20 pF, over rz to vss in start-up
-xret  vss  gate x    x    sg13_hv_pmos w=10u l=2u ng=1    ; thick oxide, no gate current into vg; well on x lowers Vsg so vg stays 0.18 to 0.6 V
+* ga follows sense and gr sits at vref, each one follower Vgs down, so every
+* ri device has the Vsg of the feedback pair's devices.
+xfa   vdd   sense   ga   vss  sg13_lv_nmos w=4.5u  l=4.5u    ; equal to prs xls1
+xfr   vdd   vref    gr   vss  sg13_lv_nmos w=4.5u  l=4.5u    ; equal to prs xls1
+xka   ga    vcb     vss  vss  sg13_hv_nmos w=6u    l=8u      ; equal to prs xsk1
+xkr   gr    vcb     vss  vss  sg13_hv_nmos w=6u    l=8u      ; equal to prs xsk1
+xras  ms    ga      sense ms  sg13_lv_pmos w=0.3u  l=180u    ; W/L 1/600, 60 times the feedback pair
+xrbs  ms    gr      vns  ms   sg13_lv_pmos w=0.3u  l=180u    ; matched to xras
+xrao  mo    ga      sense mo  sg13_lv_pmos w=0.3u  l=180u    ; matched to xras
+xrbo  mo    gr      vno  mo   sg13_lv_pmos w=0.3u  l=180u    ; matched to xras
+
+* ---------------------------------------------------------------------------
+* Sink integrator, balanced with vns at rl
+* ---------------------------------------------------------------------------
+* Thick-oxide input pair: vns is held by ri alone, which carries about
+* 65 fA at the lowest setting. 320 um2 a device keeps the gate noise near
+* 1 uV/rtHz at 10 Hz, which the return device turns into current at its gm.
+xpas  ds    rl      ts   ts   sg13_hv_pmos w=400u  l=1u      ; W/L 400 for headroom, 0.52 V at 100 nA at the slow process and 0 C
+xpbs  vas   vns     ts   ts   sg13_hv_pmos w=400u  l=1u      ; inverting input, matched to xpas
+xlas  ds    ds      vss  vss  sg13_lv_nmos w=4u    l=20u     ; mirror load, 80 um2 against flicker
+xlbs  vas   ds      vss  vss  sg13_lv_nmos w=4u    l=20u     ; matched to xlas
+xcdn  vas   vss     cap_cmim w=12.9u l=12.9u m=4            ; 1 pF, holds vas low while the supply ramps, sink off
+xcfs  cbs   vns     cap_cmim w=12.9u l=12.9u m=16           ; cf, 4 pF, bottom plate on vns
+xrzs  cbs   vas     vss  rhigh w=0.5u l=67u b=96             ; rz, 22 MOhm, zero near 11 krad/s
+xzs   cbs   settleb vas  vss  sg13_lv_nmos w=0.3u  l=0.13u   ; shorts rz in normal operation
+xds1  cbs   cbs     vas  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz
+xds2  vas   vas     cbs  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz
+xbys  sense settle  vns  vss  sg13_hv_nmos w=0.3u  l=0.45u   ; bypasses ri in start-up
+
+* ---------------------------------------------------------------------------
+* Source integrator, balanced with vno at rh
+* ---------------------------------------------------------------------------
+xpao  do    rh      to   to   sg13_hv_pmos w=400u  l=1u      ; matched to xpas
+xpbo  vbo   vno     to   to   sg13_hv_pmos w=400u  l=1u      ; inverting input
+xlao  do    do      vss  vss  sg13_lv_nmos w=4u    l=20u     ; mirror load
+xlbo  vbo   do      vss  vss  sg13_lv_nmos w=4u    l=20u     ; matched to xlao
+xcup  vdd   vbo     cap_cmim w=12.9u l=12.9u m=4            ; 1 pF, takes vbo up with the supply ramp, source off
+xcfo  cbo   vno     cap_cmim w=12.9u l=12.9u m=16           ; cf, 4 pF, bottom plate on vno
+xrzo  cbo   vbo     vss  rhigh w=0.5u l=67u b=96             ; rz, 22 MOhm
+xzo   cbo   settleb vbo  vss  sg13_lv_nmos w=0.3u  l=0.13u   ; shorts rz in normal operation
+xdo1  cbo   cbo     vbo  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz
+xdo2  vbo   vbo     cbo  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz
+xbyo  sense settle  vno  vss  sg13_hv_nmos w=0.3u  l=0.45u   ; bypasses ri in start-up
+
+* ---------------------------------------------------------------------------
+* Return devices
+* ---------------------------------------------------------------------------
+* The OTAs' outputs stop about 0.3 V short of vdd, where a thick-oxide PMOS
+* source would still leak tens of pA, so a follower lifts the source gate
+* and lets it reach vdd. Both devices are thick oxide and long: off at the
+* rail they leak about 0.1 pA at the fast process and 70 C.
+xfo   vss   vbo     vgo  vgo  sg13_hv_pmos w=1u    l=2u      ; gate follower, thick oxide for its larger Vsg, which keeps the source under about 1 nA
+xsk   x     vas     vss  vss  sg13_hv_nmos w=0.3u  l=20u     ; sink, 40 pA near 0.55 V at the slow process and 0 C
+xsr   x     vgo     vdd  vdd  sg13_hv_pmos w=0.3u  l=20u     ; source
 
 * ---------------------------------------------------------------------------
 * Start-up switches
 * ---------------------------------------------------------------------------
-xsip  settleb settle vdd vdd sg13_lv_pmos w=0.5u l=0.5u   ; logic only
-xsin  settleb settle vss vss sg13_lv_nmos w=0.5u l=0.5u   ; logic only
-xsw1  va   settle vg   vss  sg13_lv_nmos w=0.3u l=0.5u    ; bypasses rs, its diffusions leak fA into vg
-xsw2  vn   settle vref vss  sg13_lv_nmos w=0.3u l=0.5u    ; parks the PI input at vref
-xsw3  cb   settleb vss vss  sg13_lv_nmos w=2u   l=0.13u   ; shorts rz in normal operation
-xrz   cb   vss  vss  rhigh w=0.5u l=67u b=24             ; rz, 5 MOhm, zero near 10 krad/s on cs
+xsip  settleb settle vdd vdd sg13_lv_pmos w=0.5u l=0.5u      ; logic only
+xsin  settleb settle vss vss sg13_lv_nmos w=0.5u l=0.5u      ; logic only
 
 .ends gcr

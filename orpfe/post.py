@@ -45,23 +45,27 @@ def post_pm_channel(path):
     return post_pm(path, CHANNEL_TIAN_VECTORS)
 
 
-def post_return(path):
-    """Return loop broken in series with a gate, at both ends of the vc range.
+RETURN_VECTORS = {
+    "lo": ("ac1.v(xch.sense)", "ac1.i(v.xch.vsense)", "ac2.v(xch.sense)", "ac2.i(v.xch.vsense)"),
+    "hi": ("ac3.v(xch.sense)", "ac3.i(v.xch.vsense)", "ac4.v(xch.sense)", "ac4.i(v.xch.vsense)"),
+}
 
-    The injection drives the gate against the filter output vg, so the
-    return ratio is -v(vg)/v(gate). The worse margin of the two is pm_deg.
+
+def post_return(path):
+    """Return loop opened at its sense input, at both ends of the vc range.
+
+    Each end is one double injection (benches/pm_ret.sp), vc = 0 in ac1 and
+    ac2 and vc = 0.3 V in ac3 and ac4. The worse margin of the two is pm_deg.
     """
     vectors = read_wrdata(path)
-    frequency = next(iter(vectors.values()))
-    figures = []
-    for label, run in (("lo", "ac1"), ("hi", "ac2")):
-        back, gate = _require(vectors, [f"{run}.v(xch.vg)", f"{run}.v(xch.gate)"], path)
-        if np.any(gate == 0):
-            raise MeasureError(f"{path}: no injection at the gate in {run}")
-        pm, ugf = phase_margin(frequency, -back / gate)
-        figures += [(f"pm_{label}_deg", pm), (f"ugf_{label}_hz", ugf)]
-    figures.append(("pm_deg", min(figures[0][1], figures[2][1])))
-    return figures
+    frequency = _scale_of(vectors)
+    figures = {}
+    for label, names in RETURN_VECTORS.items():
+        v1, i1, v2, i2 = _require(vectors, names, path)
+        pm, ugf = phase_margin(frequency, loop_gain_tian(v1, i1, v2, i2))
+        figures[f"pm_{label}_deg"], figures[f"ugf_{label}_hz"] = pm, ugf
+    figures["pm_deg"] = min(figures["pm_lo_deg"], figures["pm_hi_deg"])
+    return list(figures.items())
 
 
 def _scale_of(vectors):

@@ -21,7 +21,7 @@ def test_channel_open_follows_channel():
     assert opened == channel
     # the probed instances differ only in the two opened nets
     assert "xpre vdd vss in inj x pre_out ota vref vcb ib_pre pre_core" in instances("benches/channel_open.inc")
-    assert "xgcr vdd vss x pre_out vref ib_aux settle vg gate gcr" in instances("benches/channel_open.inc")
+    assert "xgcr vdd vss x sense vref vcb ib_aux settle gcr" in instances("benches/channel_open.inc")
 
 
 def test_ramp_is_generated_and_leaves_measurements():

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_post_kinds.py   each bench's post-processing on records of known answer
 # ---------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -312,47 +314,89 @@ def test_noise_groups_must_add_up(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# return: loop broken in series with the sink's gate, both vc ends
+# return: double injection at sense, both vc ends
 # ---------------------------------------------------------------------------
 
-def loop(f, dc, pole1, pole2):
-    s = 1j * f
-    return dc / ((1 + s / pole1) * (1 + s / pole2))
+FRET = np.logspace(-6, 3, 181)
 
 
-def return_file(tmp_path, first, second):
-    f = np.logspace(-9, 3, 241)
-    gate = np.ones(f.size, dtype=complex)
-    vectors = {}
-    for run, T in (("ac1", first), ("ac2", second)):
-        vectors[f"{run}.v(xch.vg)"] = -T(f) * gate
-        vectors[f"{run}.v(xch.gate)"] = gate
-    return write(tmp_path / "ret.dat", "frequency", f, vectors)
+def two_pole(dc, pole1, pole2):
+    return lambda f: dc / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2))
 
 
 def two_pole_margin(dc, pole1, pole2):
-    # unity crossing of dc/((1+jf/p1)(1+jf/p2)) found numerically
-    f = np.logspace(-9, 3, 200001)
-    T = loop(f, dc, pole1, pole2)
-    k = np.argmin(np.abs(np.abs(T) - 1))
-    return 180 + np.degrees(np.angle(T[k]))
+    """Exact crossing of dc/((1 + jf/p1)(1 + jf/p2)) and its margin."""
+    b = pole1 ** 2 + pole2 ** 2
+    c = (1 - dc ** 2) * (pole1 * pole2) ** 2
+    fc = np.sqrt((-b + np.sqrt(b * b - 4 * c)) / 2)
+    return 180 - np.degrees(np.arctan(fc / pole1) + np.arctan(fc / pole2)), fc
 
 
-def test_return_margins_both_orders(tmp_path):
-    good = lambda f: loop(f, 1e6, 1e-7, 10.0)    # crossing 0.1 Hz, far below 10 Hz
-    poor = lambda f: loop(f, 1e6, 1e-7, 0.1)     # second pole near the crossing
-    for first, second, worst in ((good, poor, "hi"), (poor, good, "lo")):
-        got = dict(post.post_return(return_file(tmp_path, first, second)))
-        assert got["pm_deg"] == pytest.approx(got[f"pm_{worst}_deg"])
-        assert got["pm_deg"] == pytest.approx(two_pole_margin(1e6, 1e-7, 0.1), abs=0.5)
-        assert max(got["pm_lo_deg"], got["pm_hi_deg"]) == pytest.approx(
-            two_pole_margin(1e6, 1e-7, 10.0), abs=0.5)
+def probe_runs(T, f):
+    """Both runs of the probe on a one-way cut whose load draws current."""
+    driver = np.ones(f.size)
+    load = 0.5 + 2j * f
+    transfer = T(f) * (driver + load)
+    total = driver + load + transfer
+    return driver / total, -driver * load / total, 1 / total, (driver + transfer) / total
+
+
+def return_file(tmp_path, low, high, drop=None):
+    vectors = {}
+    for (first, second), T in ((("ac1", "ac2"), low), (("ac3", "ac4"), high)):
+        v1, i1, v2, i2 = probe_runs(T, FRET)
+        vectors.update({f"{first}.v(xch.sense)": v1, f"{first}.i(v.xch.vsense)": i1,
+                        f"{second}.v(xch.sense)": v2, f"{second}.i(v.xch.vsense)": i2})
+    vectors.pop(drop, None)
+    return write(tmp_path / "ret.dat", "frequency", FRET, vectors)
+
+
+GOOD = (1e4, 1e-5, 0.3)     # crossing near 0.1 Hz, 72 degrees
+POOR = (1e4, 1e-5, 0.05)    # second pole below the crossing, 39 degrees
+
+
+@pytest.mark.parametrize("low, high, worst", [(GOOD, POOR, "hi"), (POOR, GOOD, "lo")])
+def test_return_margins_both_orders(tmp_path, low, high, worst):
+    got = dict(post.post_return(return_file(tmp_path, two_pole(*low), two_pole(*high))))
+    for label, loop in (("lo", low), ("hi", high)):
+        pm, fc = two_pole_margin(*loop)
+        assert got[f"pm_{label}_deg"] == pytest.approx(pm, abs=0.2)
+        assert got[f"ugf_{label}_hz"] == pytest.approx(fc, rel=0.01)
+    assert got["pm_deg"] == got[f"pm_{worst}_deg"]
+    assert got["pm_deg"] == pytest.approx(two_pole_margin(*POOR)[0], abs=0.2)
+
+
+def test_return_gain_doubled(tmp_path):
+    doubled = (2 * GOOD[0],) + GOOD[1:]
+    got = dict(post.post_return(return_file(tmp_path, two_pole(*GOOD), two_pole(*doubled))))
+    pm, fc = two_pole_margin(*doubled)
+    assert got["ugf_hi_hz"] == pytest.approx(fc, rel=0.01)
+    assert got["ugf_hi_hz"] > 1.5 * got["ugf_lo_hz"]
+    assert got["pm_hi_deg"] == pytest.approx(pm, abs=0.2)
+    assert got["pm_lo_deg"] - got["pm_hi_deg"] > 5
 
 
 def test_return_positive_feedback_fails(tmp_path):
-    flipped = lambda f: -loop(f, 1e6, 1e-7, 10.0)
+    flipped = lambda f: -two_pole(*GOOD)(f)
     with pytest.raises(MeasureError):
-        post.post_return(return_file(tmp_path, flipped, flipped))
+        post.post_return(return_file(tmp_path, flipped, two_pole(*GOOD)))
+
+
+def test_return_missing_vector(tmp_path):
+    path = return_file(tmp_path, two_pole(*GOOD), two_pole(*POOR), drop="ac4.i(v.xch.vsense)")
+    with pytest.raises(WrdataError):
+        post.post_return(path)
+
+
+@pytest.mark.parametrize("damage", ["word", "cut"])
+def test_return_garbled(tmp_path, damage):
+    path = Path(return_file(tmp_path, two_pole(*GOOD), two_pole(*POOR)))
+    lines = path.read_text().splitlines()
+    fields = lines[90].split()
+    lines[90] = " ".join(fields[:5] + ["x"] + fields[6:]) if damage == "word" else " ".join(fields[:-3])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WrdataError):
+        post.post_return(str(path))
 
 
 # ---------------------------------------------------------------------------

@@ -49,9 +49,15 @@ def three_pole(f):
     return first * second * third
 
 
-def analytic_margin(loop):
+def two_paths(f):
+    ro = rl = rt = 1e9
+    gm1, gm2, ri, ci = 3e-9, 1e-9, 1e12, 1e-9
+    forward = rt * (1 / rl + gm1 * gm2 * ri * pole(f, rc_pole(ri, ci)))
+    return forward * rl / (ro + rl) * pole(f, rc_pole(parallel(ro, rl), 2e-9 + 1e-9))
+
+
+def analytic_margin(loop, low=1.0, high=1e9):
     """Crossover by bisection on the monotonic |T|, margin from its phase."""
-    low, high = 1.0, 1e9
     for _ in range(200):
         middle = np.sqrt(low * high)
         if abs(loop(middle)) > 1:
@@ -107,6 +113,32 @@ def test_loaded_deck_voltage_ratio_misleads(tmp_path):
     assert abs(pm_naive - pm_ref) > 10
     assert abs(naive[0]) == pytest.approx(1001, rel=1e-3)
     assert abs(loaded(f[0])) == pytest.approx(500, rel=1e-3)
+
+
+SENSE_VECTORS = ("ac1.v(sense)", "ac1.i(vsense)", "ac2.v(sense)", "ac2.i(vsense)")
+
+
+def test_two_path_deck(tmp_path):
+    vectors = run_deck("tian_two_paths.sp", tmp_path)
+    f = vectors["frequency"]
+    T = loop_gain_tian(*(vectors[name] for name in SENSE_VECTORS))
+
+    pm, ugf = phase_margin(f, T)
+    pm_ref, ugf_ref = analytic_margin(two_paths, 1e-6, 1e3)
+    assert pm_ref == pytest.approx(53.1, abs=0.1)
+    assert pm == pytest.approx(pm_ref, abs=1.0)
+    assert ugf == pytest.approx(ugf_ref, rel=0.01)
+    assert np.allclose(T, two_paths(f), rtol=1e-3)
+
+    # vsense holds sense 1 V above pre_out in the first run
+    sense, pre_out = vectors["ac1.v(sense)"], vectors["ac1.v(pre_out)"]
+    assert np.allclose(sense - pre_out, 1.0, rtol=0, atol=1e-6)
+
+    # the voltage ratio alone reads T (1 + ro/rl) + ro/rl at low frequency
+    naive = -pre_out / sense
+    pm_naive, _ = phase_margin(f, naive)
+    assert abs(pm_naive - pm_ref) > 10
+    assert abs(naive[0]) == pytest.approx(2 * abs(T[0]) + 1, rel=1e-3)
 
 
 # ---------------------------------------------------------------------------

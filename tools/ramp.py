@@ -15,7 +15,10 @@ after the power-on failed at slow_cold, gain high. Every point of a PWL
 source is a breakpoint of every transient, flat or not, and after each
 one ngspice restarts with a tenth of the step; with rsel = 0 the
 waveform is delayed past 1000 s (td) so that a measurement's run
-carries none of them.
+carries none of them. Flat points every 5 us follow for 4 ms, because the
+channel's preamplifier leaves saturation there and its return draws nA
+for a few hundred microseconds; with the step free to grow after the
+ramp's end the run stopped at 'timestep too small' at fast and at 70 C.
 
     python3 tools/ramp.py
 """
@@ -24,6 +27,8 @@ import pathlib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 POINTS = 1000
 RAMP = 1e-3
+HOLD = 4e-3
+HOLD_STEP = 5e-6
 
 
 def lines():
@@ -33,6 +38,8 @@ def lines():
            "vramp  ramp   0      dc 1 pwl("]
     for index in range(POINTS + 1):
         out.append(f"+ {index * RAMP / POINTS:.6g} {{1-rsel*{1 - index / POINTS:.4f}}}")
+    for index in range(1, round(HOLD / HOLD_STEP) + 1):
+        out.append(f"+ {RAMP + index * HOLD_STEP:.6g} 1")
     out.append("+ ) td={(1-rsel)*1e3}")
     return out
 
