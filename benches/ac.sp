@@ -21,6 +21,8 @@ ac dec 20 0.1 1e6
 * gain pin high
 alterparam gsel=1
 reset
+* a failed operating point leaves the sentinel, which fails the check
+let pre_high_mv = 1e6
 op
 let pre_high_mv = 1000*(v(xch.pre_out) - v(vref))
 if abs(pre_high_mv) > 100

@@ -22,6 +22,8 @@ ac dec 20 0.01 1e4
 * low end of the control-voltage range
 alterparam vcv=0
 reset
+* a failed operating point leaves the sentinel, which fails the check
+let pre_low_mv = 1e6
 op
 let pre_low_mv = 1000*(v(xch.pre_out) - v(vref))
 if abs(pre_low_mv) > 100

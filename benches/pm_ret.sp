@@ -36,6 +36,8 @@ ac dec 20 1e-6 1e3
 * high end of the control-voltage range
 alterparam vcv=0.3
 reset
+* a failed operating point leaves the sentinel, which fails the check
+let pre_high_mv = 1e6
 op
 let pre_high_mv = 1000*(v(xch.pre_out) - v(vref))
 if abs(pre_high_mv) > 100

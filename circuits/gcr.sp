@@ -11,17 +11,16 @@
 * left. The offsets come from resistors and not from the input pairs, so the
 * start-up tail current moves no balance point and release causes no step.
 *
-* Each integrator input resistor ri is a pseudo-resistor pair biased like the
-* feedback pair (prs) from vcb, 1/40 of its width-to-length ratio. The loop
-* crossing is then gm of the return device over 40 cf, whatever vc and the
-* temperature, and it sits below a fifth of the low cut-off for 40 pA.
-* No attenuator follows the integrators: the loop has one integrator and
-* the low cut-off's pole, and the gate noise is held down by the input pairs'
-* area instead.
+* Each integrator's input resistor ri is a pseudo-resistor pair whose gates
+* follow pre_out and vref through followers sunk from vcb, as the feedback
+* pair's do, so ri falls with vc and temperature as Rf does and the loop's
+* crossing (gm of the active device times Rf over ri cf) stays below a
+* fifth of the low cut-off. ri is thick oxide: an lv pair of this length
+* tunnels more through its gates than its channel carries when hot.
 *
-* In start-up (settle high) ri is bypassed, rz goes in series with cf and the
-* tails get 300 nA more, so each integrator becomes a gm-C stage with a zero
-* and the return finds its current within milliseconds. A diode pair across
+* In start-up (settle high) ri is bypassed and rz goes in series with cf,
+* so each integrator becomes a gm-C stage with a zero near 7.6 krad/s and
+* the return finds its current within milliseconds. A diode pair across
 * rz lets large steps slew at the tail current.
 
 .subckt gcr vdd vss x sense vref vcb ib settle
@@ -30,7 +29,7 @@
 * Bias
 * ---------------------------------------------------------------------------
 xmib  ib    ib      vdd  vdd  sg13_lv_pmos w=20u   l=4u      ; 250 nA diode, wide so the mirrors stay in weak inversion
-xmts  ts    ib      vdd  vdd  sg13_lv_pmos w=16u   l=4u      ; 200 nA tail, sink integrator, 0.1 V of headroom at 1.08 V
+xmts  ts    ib      vdd  vdd  sg13_lv_pmos w=16u   l=4u      ; 200 nA tail, sink integrator, starved to about 3/4 at ss, 1.08 V, 0 C
 xmto  to    ib      vdd  vdd  sg13_lv_pmos w=16u   l=4u      ; 200 nA tail, source integrator
 xmfo  vgo   ib      vdd  vdd  sg13_lv_pmos w=4u    l=4u      ; 50 nA into the source gate follower
 xmrh  rh    ib      vdd  vdd  sg13_lv_pmos w=4u    l=4u      ; 50 nA into rh
@@ -43,16 +42,17 @@ xrl   vref  rl      vss  rhigh w=0.5u l=92u                  ; 300 kOhm, rl 15 m
 * ---------------------------------------------------------------------------
 * Input resistors, a pair to each integrator
 * ---------------------------------------------------------------------------
-* ga follows sense and gr sits at vref, each one follower Vgs down, so every
-* ri device has the Vsg of the feedback pair's devices.
-xfa   vdd   sense   ga   vss  sg13_lv_nmos w=4.5u  l=4.5u    ; equal to prs xls1
-xfr   vdd   vref    gr   vss  sg13_lv_nmos w=4.5u  l=4.5u    ; equal to prs xls1
-xka   ga    vcb     vss  vss  sg13_hv_nmos w=6u    l=8u      ; equal to prs xsk1
-xkr   gr    vcb     vss  vss  sg13_hv_nmos w=6u    l=8u      ; equal to prs xsk1
-xras  ms    ga      sense ms  sg13_lv_pmos w=0.3u  l=180u    ; W/L 1/600, 60 times the feedback pair
-xrbs  ms    gr      vns  ms   sg13_lv_pmos w=0.3u  l=180u    ; matched to xras
-xrao  mo    ga      sense mo  sg13_lv_pmos w=0.3u  l=180u    ; matched to xras
-xrbo  mo    gr      vno  mo   sg13_lv_pmos w=0.3u  l=180u    ; matched to xras
+* ga follows sense and gr follows vref. The ri wells sit on vref: with the
+* well at the pair's middle, a large error at sense forward-biased the
+* vn-side junction when hot and held a second operating point.
+xfa   vdd   sense   ga   vss  sg13_hv_nmos w=40u   l=0.5u    ; wide, so Vgs is small and ri long
+xfr   vdd   vref    gr   vss  sg13_hv_nmos w=40u   l=0.5u    ; matched to xfa
+xka   ga    vcb     vss  vss  sg13_hv_nmos w=1.5u  l=8u      ; a quarter of prs xsk1, tracks its current over vc
+xkr   gr    vcb     vss  vss  sg13_hv_nmos w=1.5u  l=8u      ; matched to xka
+xras  ms    ga      sense vref sg13_hv_pmos w=0.3u  l=96u     ; sets the loop crossing near 0.5 Hz at tt
+xrbs  ms    gr      vns   vref sg13_hv_pmos w=0.3u  l=96u     ; matched to xras
+xrao  mo    ga      sense vref sg13_hv_pmos w=0.3u  l=96u     ; matched to xras
+xrbo  mo    gr      vno   vref sg13_hv_pmos w=0.3u  l=96u     ; matched to xras
 
 * ---------------------------------------------------------------------------
 * Sink integrator, balanced with vns at rl
@@ -65,8 +65,8 @@ xpbs  vas   vns     ts   ts   sg13_hv_pmos w=400u  l=1u      ; inverting input, 
 xlas  ds    ds      vss  vss  sg13_lv_nmos w=4u    l=20u     ; mirror load, 80 um2 against flicker
 xlbs  vas   ds      vss  vss  sg13_lv_nmos w=4u    l=20u     ; matched to xlas
 xcdn  vas   vss     cap_cmim w=12.9u l=12.9u m=4            ; 1 pF, holds vas low while the supply ramps, sink off
-xcfs  cbs   vns     cap_cmim w=12.9u l=12.9u m=16           ; cf, 4 pF, bottom plate on vns
-xrzs  cbs   vas     vss  rhigh w=0.5u l=67u b=96             ; rz, 22 MOhm, zero near 11 krad/s
+xcfs  cbs   vns     cap_cmim w=12.9u l=12.9u m=24           ; cf, 6 pF, bottom plate on vns
+xrzs  cbs   vas     vss  rhigh w=0.5u l=67u b=96             ; rz, 22 MOhm, zero near 7.6 krad/s
 xzs   cbs   settleb vas  vss  sg13_lv_nmos w=0.3u  l=0.13u   ; shorts rz in normal operation
 xds1  cbs   cbs     vas  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz
 xds2  vas   vas     cbs  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz
@@ -80,7 +80,7 @@ xpbo  vbo   vno     to   to   sg13_hv_pmos w=400u  l=1u      ; inverting input
 xlao  do    do      vss  vss  sg13_lv_nmos w=4u    l=20u     ; mirror load
 xlbo  vbo   do      vss  vss  sg13_lv_nmos w=4u    l=20u     ; matched to xlao
 xcup  vdd   vbo     cap_cmim w=12.9u l=12.9u m=4            ; 1 pF, takes vbo up with the supply ramp, source off
-xcfo  cbo   vno     cap_cmim w=12.9u l=12.9u m=16           ; cf, 4 pF, bottom plate on vno
+xcfo  cbo   vno     cap_cmim w=12.9u l=12.9u m=24           ; cf, 6 pF, bottom plate on vno
 xrzo  cbo   vbo     vss  rhigh w=0.5u l=67u b=96             ; rz, 22 MOhm
 xzo   cbo   settleb vbo  vss  sg13_lv_nmos w=0.3u  l=0.13u   ; shorts rz in normal operation
 xdo1  cbo   cbo     vbo  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz

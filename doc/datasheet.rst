@@ -5,17 +5,43 @@ orpfe recording channel
 1. Description
 ==============
 
-orpfe is one neural-recording front-end channel on IHP SG13G2, built from
-sg13_lv devices. Thick-oxide devices are used in three places, as an
-exception to the lv device family: the sink of the preamplifier's
-gate-current return (an lv sink would draw gate current from a node held by
-1e13 Ohm), the pseudo-resistor followers' sinks and two diodes of the
-control block (an lv device leaks about 1 nA at Vgs = 0 at ff and 70 C,
-more than the lowest setting's currents). It amplifies the electrode signal by 40 dB, or 46 dB
-with the gain pin high, onto a shared 10 pF test bus. One control voltage
-sets the low cut-off. A test mode isolates the electrode and injects a
-known charge, so that a production tester can check the gain path of every
-channel.
+orpfe is one neural-recording front-end channel on IHP SG13G2. It amplifies
+the electrode signal by 40 dB, or 46 dB with the gain pin high, onto a
+shared 10 pF test bus. One control voltage sets the low cut-off. A test
+mode isolates the electrode and injects a known charge, so that a
+production tester can check the gain path of every channel.
+
+The channel is built from sg13_lv devices. The thick-oxide (sg13_hv)
+devices listed below are the exceptions, placed where the gate current or
+the leakage of an lv device would exceed the current that a node carries.
+
+=====  ============================  ==========================================
+Block  Devices                       Reason for thick oxide
+=====  ============================  ==========================================
+gcr    xsk, xsr                      Return sink and source on x. An lv
+                                     device would draw gate current from a
+                                     node held by about 1e11 to 1e13 Ohm.
+gcr    xfo                           Gate follower of the source. Its larger
+                                     Vsg lets the source gate reach vdd, which
+                                     turns the source off.
+gcr    xpas, xpbs, xpao, xpbo        Integrator input pairs. Their gates sit
+                                     on nodes held by the input
+                                     pseudo-resistors, which carry
+                                     femtoamperes.
+gcr    xras, xrbs, xrao, xrbo,       Integrator input pseudo-resistors, their
+       xfa, xfr, xka, xkr            followers and follower sinks. lv devices
+                                     of this length tunnel about 0.2 pA
+                                     through the gate at ff and 70 C, more
+                                     than their channel current.
+gcr    xbys, xbyo                    Start-up bypass switches, on the same
+                                     femtoampere nodes.
+prs    xsk1, xsk2                    Follower sinks. An lv device leaks about
+                                     1 nA at Vgs = 0 at ff and 70 C, more than
+                                     the currents of the lowest setting.
+vctl   xnd, xno, xskr                Reference diodes and replica sink. At
+                                     the low end of the control range their
+                                     currents are below lv leakage when hot.
+=====  ============================  ==========================================
 
 2. Pins
 =======
@@ -43,6 +69,9 @@ settle     digital    start-up: fast return servo while high
 3. Operating conditions
 =======================
 
+The channel is specified over the whole of the range below, on every
+process.
+
 ======================  ==================  ========
 Parameter               Range               Unit
 ======================  ==================  ========
@@ -55,14 +84,11 @@ Electrode               10 kOhm + 1 nF
 Bus load                10                  pF
 ======================  ==================  ========
 
-The return of the input device's gate current is stable at the four
-sign-off corners (typical at 27 C, slow at 1.08 V and 0 or 70 C, fast at
-1.32 V and 0 C), but not yet over the whole range of the table above: its
-phase margin is 29 degrees at the typical process and 70 C, it is unstable
-at the fast process, 1.08 V and 70 C, and at the fast process, 1.32 V and
-70 C it does not hold the input node (design notes, Section 14). Until
-that is mended, the channel is specified only at the four corners of
-Section 5.
+The sign-off runs at five corners, tt (1.2 V, 27 C), slow (ss, 1.08 V,
+70 C), fast (ff, 1.32 V, 0 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
+(ff, 1.32 V, 70 C), and at two crossings, the fast process at 1.08 V with
+vref at 0.54 V and 70 C, and the typical process at 70 C. Any figure not
+yet met over this range is listed in the section "What is not met yet".
 
 4. Start-up sequence
 ====================

@@ -155,6 +155,21 @@ def gain_at(f, vout, vin, f0):
     return float(np.interp(np.log(f0), np.log(f), db))
 
 
+def peaking(f, response, f1, f2, f0):
+    """Largest |response| over [f1, f2] less |response| at f0, in dB.
+
+    The sweep must cover [f1, f2] and f0, so that a peak outside a short
+    sweep is never missed.
+    """
+    f = _scale(f, "frequency")
+    response = _vector(response, f.size, "response")
+    if f[0] > f1 * (1 + 1e-9) or f[-1] < f2 * (1 - 1e-9):
+        raise MeasureError(f"sweep {f[0]:.3g} to {f[-1]:.3g} Hz does not cover {f1:.3g} to {f2:.3g} Hz")
+    inside = (f >= f1 * (1 - 1e-9)) & (f <= f2 * (1 + 1e-9))
+    db = 20.0 * np.log10(np.abs(response[inside]))
+    return float(np.max(db)) - gain_at(f, response, 1.0, f0)
+
+
 # ---------------------------------------------------------------------------
 # Noise
 # ---------------------------------------------------------------------------

@@ -15,8 +15,8 @@ import re
 import numpy as np
 
 from orpfe.measure import (MeasureError, cutoff, gain_at, integrate_psd, loop_gain_tian,
-                           largest_excursion, phase_margin, settle_time, sine_amplitude,
-                           step_extrapolated)
+                           largest_excursion, peaking, phase_margin, settle_time,
+                           sine_amplitude, step_extrapolated)
 from orpfe.wrdata import WrdataError, read_wrdata
 
 
@@ -56,14 +56,20 @@ def post_return(path):
 
     Each end is one double injection (benches/pm_ret.sp), vc = 0 in ac1 and
     ac2 and vc = 0.3 V in ac3 and ac4. The worse margin of the two is pm_deg.
+    Where |T| stays below 1 over the whole sweep, both integrators rest in
+    their dead band and the pseudo-resistors alone hold x: that end has no
+    loop, so it cannot oscillate, and it reads 180 degrees with idle_LABEL = 1.
     """
     vectors = read_wrdata(path)
     frequency = _scale_of(vectors)
     figures = {}
     for label, names in RETURN_VECTORS.items():
         v1, i1, v2, i2 = _require(vectors, names, path)
-        pm, ugf = phase_margin(frequency, loop_gain_tian(v1, i1, v2, i2))
+        loop = loop_gain_tian(v1, i1, v2, i2)
+        idle = bool(np.all(np.abs(loop) < 1))
+        pm, ugf = (180.0, 0.0) if idle else phase_margin(frequency, loop)
         figures[f"pm_{label}_deg"], figures[f"ugf_{label}_hz"] = pm, ugf
+        figures[f"idle_{label}"] = int(idle)
     figures["pm_deg"] = min(figures["pm_lo_deg"], figures["pm_hi_deg"])
     return list(figures.items())
 
@@ -85,12 +91,23 @@ def _band(path, name):
     return frequency, response, midband
 
 
+PEAKING_BAND = (0.1, 1e3)
+
+
 def post_ac(path):
+    """Gain at 1 kHz and high cut-off at both gains; peaking at gain low.
+
+    peaking_db is the largest gain from 0.1 Hz to 1 kHz less the gain at
+    1 kHz. The cut-offs are read 3 dB below the peak, so a channel that
+    rings near its low cut-off would pass them.
+    """
     figures = []
     for label, name in (("", "ac1.v(out)"), ("_hi", "ac2.v(out)")):
         frequency, response, midband = _band(path, name)
         figures.append((f"gain{label}_db", gain_at(frequency, response, 1.0, 1e3)))
         figures.append((f"fh{label}_hz", cutoff(frequency, response, "high", midband)))
+        if not label:
+            figures.append(("peaking_db", peaking(frequency, response, *PEAKING_BAND, 1e3)))
     return figures
 
 

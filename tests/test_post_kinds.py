@@ -52,6 +52,33 @@ def test_ac(tmp_path, low, high):
     assert got["fh_hi_hz"] == pytest.approx(high[1], rel=0.01)
 
 
+def ringing(f, gain, f0, q):
+    s = 1j * f / f0
+    return gain * s * s / (s * s + s / q + 1)
+
+
+@pytest.mark.parametrize("q, expected", [(0.5, 0.0), (2.0, 6.30), (4.0, 12.10)])
+def test_ac_peaking(tmp_path, q, expected):
+    response = ringing(F, 100, 2.0, q) / (1 + 1j * F / 1e5)
+    path = write(tmp_path / "ac.dat", "frequency", F, {
+        "ac1.v(out)": response, "ac2.v(out)": 2 * response})
+    assert dict(post.post_ac(path))["peaking_db"] == pytest.approx(expected, abs=0.05)
+
+
+def test_ac_peaking_reads_gain_low(tmp_path):
+    path = write(tmp_path / "ac.dat", "frequency", F, {
+        "ac1.v(out)": band(F, 100, 1.0, 1e5), "ac2.v(out)": ringing(F, 200, 2.0, 4.0)})
+    assert dict(post.post_ac(path))["peaking_db"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_ac_peaking_needs_the_low_end(tmp_path):
+    short = np.logspace(0, 7, 701)
+    path = write(tmp_path / "ac.dat", "frequency", short, {
+        "ac1.v(out)": ringing(short, 100, 2.0, 4.0), "ac2.v(out)": band(short, 200, 1.0, 1e5)})
+    with pytest.raises(MeasureError):
+        post.post_ac(path)
+
+
 def test_ac_missing_vector(tmp_path):
     path = write(tmp_path / "ac.dat", "frequency", F, {"ac1.v(out)": band(F, 100, 1, 1e5)})
     with pytest.raises(WrdataError):
@@ -364,6 +391,22 @@ def test_return_margins_both_orders(tmp_path, low, high, worst):
         assert got[f"ugf_{label}_hz"] == pytest.approx(fc, rel=0.01)
     assert got["pm_deg"] == got[f"pm_{worst}_deg"]
     assert got["pm_deg"] == pytest.approx(two_pole_margin(*POOR)[0], abs=0.2)
+
+
+@pytest.mark.parametrize("low, high", [(GOOD, (1e-4, 1e-5, 0.3)), ((1e-4, 1e-5, 0.3), GOOD)])
+def test_return_idle_end(tmp_path, low, high):
+    got = dict(post.post_return(return_file(tmp_path, two_pole(*low), two_pole(*high))))
+    active = "lo" if low is GOOD else "hi"
+    idle = "hi" if active == "lo" else "lo"
+    assert got[f"idle_{idle}"] == 1 and got[f"pm_{idle}_deg"] == 180.0
+    assert got[f"idle_{active}"] == 0
+    assert got["pm_deg"] == pytest.approx(two_pole_margin(*GOOD)[0], abs=0.2)
+
+
+def test_return_below_one_only_at_low_frequency_fails(tmp_path):
+    rising = lambda f: 0.5 * (1 + 1j * f / 1e-4) / (1 + 1j * f / 10.0)
+    with pytest.raises(MeasureError):
+        post.post_return(return_file(tmp_path, two_pole(*GOOD), rising))
 
 
 def test_return_gain_doubled(tmp_path):

@@ -171,6 +171,8 @@ def write_includes(nodes, shifts):
         f"tran 10u {RUN_END:g} 0 100u uic"] + copies + ["alterparam rsel=0"] + alters + [
         "reset",
         "option abstol=1e-12",
+        "* a failed operating point leaves the sentinel, which fails the check",
+        "let pre_offset_mv = 1e6",
         "op",
         "let pre_offset_mv = 1000*(v(xch.pre_out) - v(vref))",
         'echo "pre_offset_mv = $&pre_offset_mv"',
