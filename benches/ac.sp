@@ -21,9 +21,9 @@ ac dec 20 0.1 1e6
 * gain pin high
 alterparam gsel=1
 reset
-* a failed operating point leaves the sentinel, which fails the check
-let pre_high_mv = 1e6
 op
+* a failed operating point leaves an empty plot, so the sentinel stays
+let pre_high_mv = 1e6
 let pre_high_mv = 1000*(v(xch.pre_out) - v(vref))
 if abs(pre_high_mv) > 100
   echo "error: operating point not found at gain high, pre_out is $&pre_high_mv mV from vref"

@@ -8,8 +8,8 @@ fl low cut-off at both ends of the control-voltage range
 .param vcv=0.3 gsel=0 esel=1 sigamp=0 tinj=1 tiso=1 tpul=1
 .include benches/fixture.inc
 
-* power-on at the high end, whose operating point does not converge at
-* slow_cold from the low end's state; the low end follows from this one
+* power-on at the high end first, whose operating point does not converge
+* at slow_cold from the low end's state
 .param vc_on=0.3
 xch    vdd 0 e_in out vref vc ibias pulse iso inj_en gain en settle channel
 cbus   out    0      10p
@@ -19,17 +19,13 @@ cbus   out    0      10p
 reset
 ac dec 20 0.01 1e4
 
-* low end of the control-voltage range
+* low end of the control-voltage range from a power-on run of its own
 alterparam vcv=0
-reset
-* a failed operating point leaves the sentinel, which fails the check
-let pre_low_mv = 1e6
-op
-let pre_low_mv = 1000*(v(xch.pre_out) - v(vref))
-if abs(pre_low_mv) > 100
-  echo "error: operating point not found at vc = 0 V, pre_out is $&pre_low_mv mV from vref"
-  quit 1
-end
+alterparam vc_on=0
+.endc
+.include benches/power_again.inc
+
+.control
 reset
 ac dec 20 0.01 1e4
 set wr_singlescale

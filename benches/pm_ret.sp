@@ -33,17 +33,14 @@ alter @v.xch.vsense[acmag] = 0
 alter @i.xch.isense[acmag] = 1
 ac dec 20 1e-6 1e3
 
-* high end of the control-voltage range
+* high end of the vc range from a power-on run of its own: at fast_hot the
+* return's active side there is not the low end's
 alterparam vcv=0.3
-reset
-* a failed operating point leaves the sentinel, which fails the check
-let pre_high_mv = 1e6
-op
-let pre_high_mv = 1000*(v(xch.pre_out) - v(vref))
-if abs(pre_high_mv) > 100
-  echo "error: operating point not found at vc = 0.3 V, pre_out is $&pre_high_mv mV from vref"
-  quit 1
-end
+alterparam vc_on=0.3
+.endc
+.include benches/power_again.inc
+
+.control
 reset
 alter @vsig[acmag] = 0
 alter @v.xch.vsense[acmag] = 1

@@ -24,9 +24,9 @@ alterparam iso_dc=1
 alterparam inj_dc=1
 alterparam pul_ac=1
 reset
-* a failed operating point leaves the sentinel, which fails the check
-let wait_pre_mv = 1e6
 op
+* a failed operating point leaves an empty plot, so the sentinel stays
+let wait_pre_mv = 1e6
 let wait_pre_mv = 1000*(v(xch.pre_out) - v(vref))
 let in_offset_mv = 1000*(v(xch.in) - v(vref))
 echo "wait_pre_mv = $&wait_pre_mv"

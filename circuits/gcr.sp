@@ -4,8 +4,8 @@
 * x gains tens of pA from the input device's tunnelling at most corners and
 * loses up to about 35 pA at the fast process when hot, so the return has a
 * sink and a source, each closed by its own integrator on sense (pre_out).
-* The sink integrator holds sense at vref - 15 mV and the source integrator
-* at vref + 15 mV (references rl and rh, 50 nA through 300 kOhm), so only one
+* The sink integrator holds sense at vref - 10 mV and the source integrator
+* at vref + 10 mV (references rl and rh, 50 nA through 200 kOhm), so only one
 * of them is active and the other rests at the rail that turns its device
 * off. In the band between them the feedback pseudo-resistors carry what is
 * left. The offsets come from resistors and not from the input pairs, so the
@@ -19,7 +19,7 @@
 * tunnels more through its gates than its channel carries when hot.
 *
 * In start-up (settle high) ri is bypassed and rz goes in series with cf,
-* so each integrator becomes a gm-C stage with a zero near 7.6 krad/s and
+* so each integrator becomes a gm-C stage with a zero near 1.9 krad/s and
 * the return finds its current within milliseconds. A diode pair across
 * rz lets large steps slew at the tail current.
 
@@ -36,8 +36,8 @@ xmrh  rh    ib      vdd  vdd  sg13_lv_pmos w=4u    l=4u      ; 50 nA into rh
 xmd   dn    ib      vdd  vdd  sg13_lv_pmos w=4u    l=4u      ; 50 nA into the NMOS diode
 xnd   dn    dn      vss  vss  sg13_lv_nmos w=1u    l=8u      ; 50 nA diode
 xnrl  rl    dn      vss  vss  sg13_lv_nmos w=1u    l=8u      ; 50 nA out of rl
-xrh   rh    vref    vss  rhigh w=0.5u l=92u                  ; 300 kOhm, rh 15 mV above vref
-xrl   vref  rl      vss  rhigh w=0.5u l=92u                  ; 300 kOhm, rl 15 mV below vref
+xrh   rh    vref    vss  rhigh w=0.5u l=61u                  ; 200 kOhm, rh 10 mV above vref
+xrl   vref  rl      vss  rhigh w=0.5u l=61u                  ; 200 kOhm, rl 10 mV below vref
 
 * ---------------------------------------------------------------------------
 * Input resistors, a pair to each integrator
@@ -45,14 +45,14 @@ xrl   vref  rl      vss  rhigh w=0.5u l=92u                  ; 300 kOhm, rl 15 m
 * ga follows sense and gr follows vref. The ri wells sit on vref: with the
 * well at the pair's middle, a large error at sense forward-biased the
 * vn-side junction when hot and held a second operating point.
-xfa   vdd   sense   ga   vss  sg13_hv_nmos w=40u   l=0.5u    ; wide, so Vgs is small and ri long
-xfr   vdd   vref    gr   vss  sg13_hv_nmos w=40u   l=0.5u    ; matched to xfa
-xka   ga    vcb     vss  vss  sg13_hv_nmos w=1.5u  l=8u      ; a quarter of prs xsk1, tracks its current over vc
+xfa   ga    ga      sense sense sg13_hv_pmos w=30u   l=2u     ; diode, so ri's Vsg carries the sink's current whatever the threshold
+xfr   gr    gr      vref  vref  sg13_hv_pmos w=30u   l=2u     ; matched to xfa
+xka   ga    vcb     vss  vss  sg13_hv_nmos w=1.5u  l=8u      ; a quarter of prs xsk1, tracks its current over vc and temperature
 xkr   gr    vcb     vss  vss  sg13_hv_nmos w=1.5u  l=8u      ; matched to xka
-xras  ms    ga      sense vref sg13_hv_pmos w=0.3u  l=96u     ; sets the loop crossing near 0.5 Hz at tt
-xrbs  ms    gr      vns   vref sg13_hv_pmos w=0.3u  l=96u     ; matched to xras
-xrao  mo    ga      sense vref sg13_hv_pmos w=0.3u  l=96u     ; matched to xras
-xrbo  mo    gr      vno   vref sg13_hv_pmos w=0.3u  l=96u     ; matched to xras
+xras  ms    ga      sense vref sg13_hv_pmos w=0.3u  l=24u     ; 1/1200 of the diode's W/L, with cf sets the crossing
+xrbs  ms    gr      vns   vref sg13_hv_pmos w=0.3u  l=24u     ; matched to xras
+xrao  mo    ga      sense vref sg13_hv_pmos w=0.3u  l=24u     ; matched to xras
+xrbo  mo    gr      vno   vref sg13_hv_pmos w=0.3u  l=24u     ; matched to xras
 
 * ---------------------------------------------------------------------------
 * Sink integrator, balanced with vns at rl
@@ -65,12 +65,12 @@ xpbs  vas   vns     ts   ts   sg13_hv_pmos w=400u  l=1u      ; inverting input, 
 xlas  ds    ds      vss  vss  sg13_lv_nmos w=4u    l=20u     ; mirror load, 80 um2 against flicker
 xlbs  vas   ds      vss  vss  sg13_lv_nmos w=4u    l=20u     ; matched to xlas
 xcdn  vas   vss     cap_cmim w=12.9u l=12.9u m=4            ; 1 pF, holds vas low while the supply ramps, sink off
-xcfs  cbs   vns     cap_cmim w=12.9u l=12.9u m=24           ; cf, 6 pF, bottom plate on vns
-xrzs  cbs   vas     vss  rhigh w=0.5u l=67u b=96             ; rz, 22 MOhm, zero near 7.6 krad/s
+xcfs  cbs   vns     cap_cmim w=12.9u l=12.9u m=96           ; cf, 24 pF, so ri stays near 1e12 Ohm, bottom plate on vns
+xrzs  cbs   vas     vss  rhigh w=0.5u l=67u b=96             ; rz, 22 MOhm, zero near 1.9 krad/s
 xzs   cbs   settleb vas  vss  sg13_lv_nmos w=0.3u  l=0.13u   ; shorts rz in normal operation
 xds1  cbs   cbs     vas  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz
 xds2  vas   vas     cbs  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz
-xbys  sense settle  vns  vss  sg13_hv_nmos w=0.3u  l=0.45u   ; bypasses ri in start-up
+xbps  sense settleb vns  vref sg13_hv_pmos w=0.3u  l=0.45u   ; bypasses ri in start-up, well on vref so its junctions carry no bias
 
 * ---------------------------------------------------------------------------
 * Source integrator, balanced with vno at rh
@@ -80,12 +80,12 @@ xpbo  vbo   vno     to   to   sg13_hv_pmos w=400u  l=1u      ; inverting input
 xlao  do    do      vss  vss  sg13_lv_nmos w=4u    l=20u     ; mirror load
 xlbo  vbo   do      vss  vss  sg13_lv_nmos w=4u    l=20u     ; matched to xlao
 xcup  vdd   vbo     cap_cmim w=12.9u l=12.9u m=4            ; 1 pF, takes vbo up with the supply ramp, source off
-xcfo  cbo   vno     cap_cmim w=12.9u l=12.9u m=24           ; cf, 6 pF, bottom plate on vno
+xcfo  cbo   vno     cap_cmim w=12.9u l=12.9u m=96           ; cf, 24 pF, bottom plate on vno
 xrzo  cbo   vbo     vss  rhigh w=0.5u l=67u b=96             ; rz, 22 MOhm
 xzo   cbo   settleb vbo  vss  sg13_lv_nmos w=0.3u  l=0.13u   ; shorts rz in normal operation
 xdo1  cbo   cbo     vbo  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz
 xdo2  vbo   vbo     cbo  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz
-xbyo  sense settle  vno  vss  sg13_hv_nmos w=0.3u  l=0.45u   ; bypasses ri in start-up
+xbpo  sense settleb vno  vref sg13_hv_pmos w=0.3u  l=0.45u   ; bypasses ri in start-up
 
 * ---------------------------------------------------------------------------
 * Return devices

@@ -94,9 +94,8 @@ yet met over this range is listed in the section "What is not met yet".
 ====================
 
 The preamplifier's gate-current return is a slow loop. While settle is
-high it runs as a fast integrator and finds the return current within a
-few milliseconds. Its servo then draws 1 uA more from vdd, which the
-power row (taken with settle low) does not include.
+high its integrators run as fast gm-C stages and find the return current
+within a few milliseconds, at the same supply current as in record mode.
 
 1. Raise vdd, vref and ibias together (the verified ramp is 1 ms).
 2. Hold settle high from power-on until at least 20 ms after vdd is within
@@ -104,8 +103,10 @@ power row (taken with settle low) does not include.
 3. The bus is within 50 mV of vref within 1000 ms of power-on (row
    startup), at the lowest setting with the gain pin low.
 
-Raise settle again for 20 ms after anything that disturbs the return, such
-as a large step at the electrode.
+Raise settle again for 20 ms after anything that disturbs the return: a
+large step at the electrode, or a change of vc. After a change of vc the
+resting integrator would otherwise wake at the slew that its input
+pseudo-resistor allows, which takes seconds at the lowest setting.
 
 5. Characteristics
 ==================

@@ -555,3 +555,107 @@ depends on the drain's voltage; which way that difference flows was read
 from the node balance above, not from the model's sign convention. A
 return that can also source
 current into x is the other step that this corner needs.
+
+15. Two-way gate-current return
+===============================
+
+x gains current at most corners and loses it at the fast process when
+hot. An ideal return in place of gcr (a current source set until pre_out
+sat at vref) needed -20.4 pA at tt, -11.0 at slow, -17.2 at fast,
+-13.8 at tt and 70 C, -7.4 at tt, 1.32 V and 70 C and +33.6 pA at
+fast_hot, where the x-side fingers' components are +114 and -152 pA. The
+return now has a thick-oxide NMOS sink and a thick-oxide PMOS source on x,
+each behind its own integrator on pre_out. The sink's integrator balances
+at rl, 10 mV below vref, the source's at rh, 10 mV above, so one of them
+rests at the rail that turns its device off and the other carries the net
+current. The loop is one integrator and the low cut-off's pole. Below the
+low cut-off its gain is gm of the active device times Rf over s ri cf, so
+ri is a pseudo-resistor pair biased from the vcb sink's current, and its
+resistance falls with vc and temperature as Rf does.
+
+Failures met on the way:
+
+* A tail boost in settle mode (300 nA more in both integrators) stepped
+  pre_out by several mV at release through the input pair's Cgs. The boost
+  is gone and settle mode runs at the normal tail current.
+* With a 5 MOhm rz the settle-mode integrators slewed at the tail current
+  and overshot; rz is 22 MOhm of rhigh with two clamp devices across it.
+* The power-on run stopped with a time step too small at fast and 70 C
+  after the supply ramp. The ramp now goes on in flat points every 5 us
+  to 5 ms (tools/ramp.py), which carried the run through.
+* With the input pseudo-resistors' wells on their middle node, a large
+  error at pre_out forward-biased the vn-side junction when hot, and the
+  operating point settled with pre_out 200 mV low. The wells sit on vref.
+* At vc = 0.3 V the feedback pair carries the net current inside the
+  15 mV band at most corners, both integrators rest at their rails and
+  the loop gain stays below one at every frequency. The loop bench reads
+  such an end as idle (margin 180 deg, crossing 0 Hz, idle flag 1) and
+  prints it; a loop gain that reaches one only below the sweep fails.
+* Every operating point at 70 C failed in the first Newton iteration
+  (every node NaN), and at tt it converged in two iterations from the
+  power-on state. Bisection by device group in hand-run copies of the ac
+  deck found the input pseudo-resistors (lv PMOS 0.3/60, wells on vref):
+  replaced by ideal resistors, or their follower sinks changed, the point
+  converged; lengths of 6 and 8 um converged too, 10, 20 and 60 um did
+  not. The points found with the shorter devices were wrong, however
+  (pre_out 57 to 164 mV below vref, the same with pivtol 1e-15 and 1e-18,
+  abstol 1e-15 and reltol 1e-4): single-device runs at those node
+  voltages show why. At ff and 70 C each lv device of 0.3/6 um tunnels
+  about 0.19 pA through its gate and leaks 13 to 73 fA into its well,
+  more than its channel carries at a few tens of mV, so the middle node
+  rises and ri no longer follows pre_out. A chain of ten 0.3/6 devices
+  a side failed in the first iteration like the long device.
+* ri is now thick oxide (sg13_hv_pmos, no gate tunnelling), with
+  thick-oxide followers. Its resistance no longer follows the feedback
+  pair's device exactly; the follower's width, the follower sink's width
+  and ri's length set the ratio. With cf at 6 pF: ri 0.3/6 with 4.5/4.5
+  followers crossed at 21.6 Hz (7.5 deg at tt); 0.3/24 with 20/1
+  followers at 5.9 Hz (25.5 deg); 0.3/48 with 40/0.5 followers and sinks
+  of half width at 1.64 Hz (59.6 deg at tt, 46.8 at tt and 70 C); 0.3/96
+  with sinks of a quarter width at 0.55 Hz (78.8 deg at tt, 69.9 at tt
+  and 70 C). These ran from the power-on state in a few iterations with
+  pre_out in the band at tt, at 70 C and at fast_hot, but at slow the
+  first iteration met a singular matrix and source stepping stalled at
+  19 % of the supply: ri near 1e13 Ohm there is close to the solver's
+  pivot tolerance. cf is now 24 pF and ri 0.3/24, a quarter of the
+  resistance for the same time constant.
+* A transmission gate in place of the hv NMOS bypass (to conduct at
+  mid-rail at 1.08 V) put the PMOS's junctions, reverse-biased from its
+  well at vdd, on vn: at fast_hot no operating point was found, and at
+  ff, 1.08 V, 70 C pre_out sat 128 mV below vref. The bypass is now one
+  thick-oxide PMOS whose well sits on vref, so its junctions carry almost
+  no bias. Hand-run operating points with it: +9.0 mV at fast_hot,
+  -26.8 mV at slow, -20.6 mV at ff, 1.08 V, 70 C.
+* With the hv NMOS followers the thick-oxide ri tracked Rf over
+  temperature (the crossing moved 8 % from 27 C to 70 C) but not over the
+  process: at slow_cold, where the hv thresholds are highest, ri rose
+  past 1e13 Ohm, and the operating point failed there (Newton from the
+  power-on state and source stepping both, with pivtol 1e-13, 1e-14 and
+  1e-15 and pivrel 1e-5). At tt with cf at 24 pF it took over 10 minutes.
+  Each ri gate now hangs from a thick-oxide PMOS diode whose source is on
+  pre_out (or vref) and whose current is the vcb sink's, equal to the
+  feedback pair's follower sink. ri's Vsg is then the diode's, so ri
+  carries a fixed fraction of the sink's current whatever the threshold,
+  and its resistance is about n kT/q over that current. With the diode
+  at ten times ri's W/L every operating point converged in a few
+  iterations at all five corners and both crossings, pre_out in the band
+  (-31.5 mV at slow_cold to +8.4 mV at fast_hot), but the loop crossed at
+  2.5 to 13.7 Hz (11.5 deg at tt). Single-device runs with 10 pA in the
+  diode showed why the next step did less than its ratio: ri's resistance
+  follows the current closely over the corners (2.6e10 to 3.7e10 Ohm for
+  a 0.3/3 diode at ss 0 C, tt and ff 70 C), but a short diode's threshold
+  is lower, so a 3/1.2 diode gave 13 times ri, not 25. With the diode at
+  30/2, sinks of a quarter width and ri of 0.3/60 the margin was 84 to
+  89 deg at every corner and crossing, but the crossing fell to 0.025 Hz
+  at tt and 70 C (a return time constant of 6 s) and the hot offsets grew
+  to -37 mV. ri is now 0.3/24, and rl and rh sit 10 mV from vref in
+  place of 15 mV. ``signoff sim`` of pm_ret (2026-12-25, 00:41) gave
+  83.2 deg at 0.35 Hz at tt, 86.9 deg at 0.088 Hz at tt and 70 C,
+  72.7 deg at 0.87 Hz at slow_cold and 86.1 deg at 0.13 Hz at slow, with
+  pre_out 17 to 22 mV below vref; the rows of the CI run are in the
+  README's results.
+* The nodeset shifts for the vc = 0.3 V operating point are read from
+  the typical run at both ends of the vc range (tools/nodesets.py). After
+  the change of ri they were stale, and that operating point failed at
+  tt, at slow and at tt, 1.08 V, 70 C. They are written again after every
+  change of the circuits.

@@ -273,3 +273,123 @@ otherwise.
      - Kept, stated in the datasheet; lv sinks leak or draw gate current
        that rs cannot carry.
      - Design notes, Sections 6 and 10.
+
+4. Review of the whole-range change
+===================================
+
+The plan's review of the change to the whole operating range (findings 14
+to 18 of Design review of the channel plan) gave the cases below. Figures
+marked CI come from the CI run named in Section 6; the others are
+``signoff sim`` runs of the named bench on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+   * - 14
+     - The worst measured crossing (ff, 1.08 V, 70 C) and tt at 70 C were
+       outside CI.
+     - serious
+     - Project rows pm_return_cross, fl_lowest_cross, noise_cross,
+       fh_cross and peaking_cross at the fast process, 1.08 V, vref
+       0.54 V, 70 C; pm_return_hot, fh_hot, noise_hot and peaking_hot at
+       tt and 70 C.
+     - The rows run in CI; their figures are in Section 6.
+   * - 15
+     - A loop with two paths was broken at one of them, and fl and fh
+       pass a ringing channel.
+     - serious
+     - pm_ret breaks the loop at the servo's sense input, where both
+       integrators' paths pass, by double injection; the ac bench prints
+       peaking, a row at every corner and at both crossings.
+     - tests/cases/tian_two_paths.sp: the reader gives 53.06 deg against
+       53.03 deg worked by hand, where a single voltage ratio reads
+       77.2 deg. Peaking rows in CI (Section 6).
+   * - 16
+     - The x-side tunnelling components at fast_hot alone give about
+       5 uV; a replica return would double the shot noise.
+     - serious
+     - No replica: the return devices carry only the net current. The
+       noise bench prints its groups (return, gate-current shot noise,
+       core, electrode, other).
+     - noise at fast_hot in CI, with its groups (Section 6).
+   * - 17
+     - The overload row could be met by its own recovery procedure.
+     - serious
+     - Belongs to the later work on gain switching and overload; not
+       built in this change.
+     - Not run; listed in signoff/pending under the overload row's work.
+   * - 18
+     - A fifth corner overruns the CI time.
+     - minor
+     - The mismatch and transient benches keep their short forms.
+     - CI time in Section 6.
+
+5. Review of the two-way return
+===============================
+
+One reviewer who had no part in the change read the specification and the
+changed plan of the return (two integrators, sink and source), by reading
+only. Its findings were worked against the return as first drawn (input
+pseudo-resistors of lv devices, cf of 6 pF). Each has a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it
+   * - 1
+     - The crossing is gm over 20 cf while the low cut-off's pole moves
+       with Rf; at fast_hot, estimated 48 deg and 1.75 dB of peaking.
+     - serious
+     - ri is now current-defined (a thick-oxide diode on pre_out carries
+       the vcb sink's current and sets ri's gate), and ri cf is sized for
+       the worst corner.
+     - PMRET
+   * - 2
+     - Noise at fast_hot has no margin: the return's shot noise is not
+       filtered in band.
+     - serious
+     - None in the return (its devices carry only the net current); the
+       input pair's own tunnelling dominates.
+     - NOISEFH
+   * - 3
+     - The settle-mode loop's lead is capped by cf against the 1 pF on
+       the integrator output, 44 deg at most.
+     - serious
+     - cf is now 24 pF against the same 1 pF, a spread of 18 between the
+       zero and the pole.
+     - STARTUP
+   * - 4
+     - After a vc change a resting integrator wakes at the slew that ri
+       allows, tens of seconds.
+     - serious
+     - The datasheet's start-up section asks for settle to be raised
+       after a change of vc. A clamp on the resting outputs is not
+       built.
+     - Not run: a vc step in a transient of tens of seconds is not a
+       bench yet; listed in signoff/pending (return_wake).
+   * - 5
+     - At vc = 0.3 V both integrators rest and the loop gain never
+       reaches one, so no crossing is read.
+     - serious
+     - pm_ret reads an end whose loop gain stays below one over the
+       sweep as idle (180 deg, flag idle_hi), and fails a gain that
+       reaches one only below the sweep.
+     - Tests of the reader in both orders (test_post_kinds); every pm_ret
+       run prints idle_hi = 1 at vc = 0.3 V.
+   * - 6
+     - The integrator tails lose headroom at ss, 1.08 V, 0 C.
+     - minor
+     - Kept: the source integrator is not needed at slow_cold, and the
+       sink's tail keeps about three quarters of its current.
+     - pm_return at slow_cold (Section 6).

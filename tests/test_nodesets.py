@@ -57,6 +57,7 @@ def test_raw_cut_short(tmp_path):
 def test_includes_agree(tmp_path, monkeypatch):
     monkeypatch.setattr(nodesets, "NODESETS", tmp_path / "nodesets.inc")
     monkeypatch.setattr(nodesets, "POWER_ON", tmp_path / "power_on.inc")
+    monkeypatch.setattr(nodesets, "POWER_AGAIN", tmp_path / "power_again.inc")
     monkeypatch.setattr(nodesets, "ROOT", tmp_path)
     base = {"xch.x": 0.6, "xch.vg": 0.3}
     nodesets.write_includes(base, {"gsel": ("{}", base, {"xch.x": 0.6, "xch.vg": 0.25})})
@@ -68,6 +69,12 @@ def test_includes_agree(tmp_path, monkeypatch):
     assert "let ns_xch_vg = v(xch.vg)[length(time)-1]" in control
     assert "alterparam ns_xch_vg=$&ns_xch_vg" in control
     assert control.index("tran ") < control.index("alterparam rsel=0") < control.index("\nop\n")
+
+    # the second power-on starts from zero again and copies the same nodes
+    again = (tmp_path / "power_again.inc").read_text()
+    assert again.index("alterparam rsel=1") < again.index("alterparam ns_xch_vg=0") < again.index("tran ")
+    assert again.index("tran ") < again.index("alterparam ns_xch_vg=$&ns_xch_vg") < again.index("\nop\n")
+    assert "quit 1" in again
 
 
 def test_extracted_names():

@@ -9,7 +9,8 @@ voltages at the end of that run. Two include files carry this out:
 benches/nodesets.inc declares one parameter a node (ns_...) and the
 .nodeset lines that use it, and benches/power_on.inc is the control block
 that runs the power-on, copies each node into its parameter and solves the
-operating point. The node list comes from the power-on run at the typical
+operating point. benches/power_again.inc does the same a second time, at
+the control voltage that a deck sets after its first analyses. The node list comes from the power-on run at the typical
 corner. Where a deck moves the gain pin or the control voltage after the
 power-on, the starting values move by the change that the same run at
 gain high and at the top of the vc range showed at the typical corner.
@@ -28,6 +29,7 @@ import review  # noqa: E402
 ROOT = review.ROOT
 NODESETS = ROOT / "benches/nodesets.inc"
 POWER_ON = ROOT / "benches/power_on.inc"
+POWER_AGAIN = ROOT / "benches/power_again.inc"
 DECK = ROOT / "benches/ac.sp"
 RUN_END = 25e-3
 CORE = "xch.xpre."
@@ -171,9 +173,9 @@ def write_includes(nodes, shifts):
         f"tran 10u {RUN_END:g} 0 100u uic"] + copies + ["alterparam rsel=0"] + alters + [
         "reset",
         "option abstol=1e-12",
-        "* a failed operating point leaves the sentinel, which fails the check",
-        "let pre_offset_mv = 1e6",
         "op",
+        "* a failed operating point leaves an empty plot, so the sentinel stays",
+        "let pre_offset_mv = 1e6",
         "let pre_offset_mv = 1000*(v(xch.pre_out) - v(vref))",
         'echo "pre_offset_mv = $&pre_offset_mv"',
         "if abs(pre_offset_mv) > 100",
@@ -181,7 +183,30 @@ def write_includes(nodes, shifts):
         "  quit 1",
         "end",
         ".endc"]) + "\n")
-    print(f"nodesets: {NODESETS.relative_to(ROOT)} and {POWER_ON.relative_to(ROOT)}, {len(names)} nodes")
+    zeros = [f"alterparam {parameter(n)}=0" for n in names]
+    POWER_AGAIN.write_text("\n".join(banner + [
+        ".control",
+        "* A second power-on run at the control voltage the deck has set in vc_on",
+        "* and vcv, for an operating point that the first one's end cannot reach",
+        "* (the return's active side changes with vc at some corners).",
+        "alterparam rsel=1"] + zeros + [
+        "reset",
+        "option abstol=1e-11",
+        f"tran 10u {RUN_END:g} 0 100u uic"] + copies + ["alterparam rsel=0"] + alters + [
+        "reset",
+        "option abstol=1e-12",
+        "op",
+        "* a failed operating point leaves an empty plot, so the sentinel stays",
+        "let pre_again_mv = 1e6",
+        "let pre_again_mv = 1000*(v(xch.pre_out) - v(vref))",
+        'echo "pre_again_mv = $&pre_again_mv"',
+        "if abs(pre_again_mv) > 100",
+        '  echo "error: operating point not found after the second power-on, pre_out is $&pre_again_mv mV from vref"',
+        "  quit 1",
+        "end",
+        ".endc"]) + "\n")
+    print(f"nodesets: {NODESETS.relative_to(ROOT)}, {POWER_ON.relative_to(ROOT)} and "
+          f"{POWER_AGAIN.relative_to(ROOT)}, {len(names)} nodes")
 
 
 def fixture_vc_on():
