@@ -12,11 +12,13 @@
 * start-up tail current moves no balance point and release causes no step.
 *
 * Each integrator's input resistor ri is a pseudo-resistor pair whose gates
-* follow pre_out and vref through followers sunk from vcb, as the feedback
-* pair's do, so ri falls with vc and temperature as Rf does and the loop's
-* crossing (gm of the active device times Rf over ri cf) stays below a
-* fifth of the low cut-off. ri is thick oxide: an lv pair of this length
-* tunnels more through its gates than its channel carries when hot.
+* hang from diodes on pre_out and vref. The diodes carry the current of a
+* vcb sink like the feedback pair's follower sink, so ri carries a fixed
+* fraction of that current whatever the thresholds, falls with vc and
+* temperature as Rf does, and keeps the loop's crossing (gm of the active
+* device times Rf over ri cf) below a third of the low cut-off. ri is thick
+* oxide: an lv pair of this length tunnels more through its gates than its
+* channel carries when hot.
 *
 * In start-up (settle high) ri is bypassed and rz goes in series with cf,
 * so each integrator becomes a gm-C stage with a zero near 1.9 krad/s and
@@ -42,9 +44,10 @@ xrl   vref  rl      vss  rhigh w=0.5u l=61u                  ; 200 kOhm, rl 10 m
 * ---------------------------------------------------------------------------
 * Input resistors, a pair to each integrator
 * ---------------------------------------------------------------------------
-* ga follows sense and gr follows vref. The ri wells sit on vref: with the
-* well at the pair's middle, a large error at sense forward-biased the
-* vn-side junction when hot and held a second operating point.
+* ga sits a diode's Vsg below sense and gr below vref. The ri wells sit on
+* vref: with the well at the pair's middle, a large error at sense
+* forward-biased the vn-side junction when hot and held a second operating
+* point.
 xfa   ga    ga      sense sense sg13_hv_pmos w=30u   l=2u     ; diode, so ri's Vsg carries the sink's current whatever the threshold
 xfr   gr    gr      vref  vref  sg13_hv_pmos w=30u   l=2u     ; matched to xfa
 xka   ga    vcb     vss  vss  sg13_hv_nmos w=1.5u  l=8u      ; a quarter of prs xsk1, tracks its current over vc and temperature

@@ -28,12 +28,13 @@ gcr    xpas, xpbs, xpao, xpbo        Integrator input pairs. Their gates sit
                                      on nodes held by the input
                                      pseudo-resistors, which carry
                                      femtoamperes.
-gcr    xras, xrbs, xrao, xrbo,       Integrator input pseudo-resistors, their
-       xfa, xfr, xka, xkr            followers and follower sinks. lv devices
-                                     of this length tunnel about 0.2 pA
-                                     through the gate at ff and 70 C, more
-                                     than their channel current.
-gcr    xbys, xbyo                    Start-up bypass switches, on the same
+gcr    xras, xrbs, xrao, xrbo,       Integrator input pseudo-resistors, the
+       xfa, xfr, xka, xkr            diodes that set their gates and the
+                                     diodes' sinks. lv devices of this length
+                                     tunnel about 0.2 pA through the gate at
+                                     ff and 70 C, more than their channel
+                                     current.
+gcr    xbps, xbpo                    Start-up bypass switches, on the same
                                      femtoampere nodes.
 prs    xsk1, xsk2                    Follower sinks. An lv device leaks about
                                      1 nA at Vgs = 0 at ff and 70 C, more than

@@ -659,3 +659,21 @@ Failures met on the way:
   the change of ri they were stale, and that operating point failed at
   tt, at slow and at tt, 1.08 V, 70 C. They are written again after every
   change of the circuits.
+* At fast_hot the operating point at vc = 0.3 V is not found. There the
+  feedback pair carries the net current inside the band (pre_out +3.4 mV
+  from vref), the source integrator should rest at its upper rail, and
+  Newton and source stepping both end with its output vbo near 0.46 V,
+  moving between iterations (source stepping stopped at 99.5 % of the
+  supply). Attempts: (1) starting values moved from the vc = 0 V point by
+  the typical run's shifts; (2) a second power-on run at vc = 0.3 V
+  before the operating point (benches/power_again.inc, now used by the
+  fl and pm_ret benches), whose end still had the source integrator
+  slewing towards its rail at release (vbo 0.44 V after 20 ms of settle
+  with cf at 24 pF); (3) four times the tail current while settle is
+  high, so that the integrators slew across their range within settle.
+  The third made the typical operating point fail too, and at slow_cold
+  it moved the bus by 140 mV within 200 ms of release (startup 830 ms),
+  so it was taken out. A clamp that holds a resting integrator's output
+  short of its device's turn-on (design review, Section 5, case 4)
+  would give the solver a defined resting state and the return a fast
+  wake; it is the next step and is not built.

@@ -1,6 +1,6 @@
 # orpfe: neural-recording front-end channel
 
-orpfe is one recording channel for a wearable multichannel neural-acquisition chip on IHP SG13G2, for a 1.08 to 1.32 V supply over 0 to 70 C. It is built from sg13_lv devices, with thick-oxide (sg13_hv) devices in three groups. In the gate-current return, the sink and source on the preamplifier input, the integrators' input pairs, their input pseudo-resistors with followers and follower sinks, and the start-up bypass switches are thick oxide because they sit on nodes held by 1e11 to 1e13 Ohm or by femtoamperes, where an lv gate would tunnel more current than the node carries. The source's gate follower is thick oxide for its larger Vsg, which lets the source gate reach vdd and turn the source off. The follower sinks of the pseudo-resistors and the control block's diodes and replica sink are thick oxide because an lv device leaks about 1 nA at Vgs = 0 at ff and 70 C, more than the currents of the lowest setting. The channel amplifies the electrode signal by 40 dB (46 dB with the gain pin high) onto a shared 10 pF test bus at under 35 uW. One control voltage (vc) tunes the low cut-off, and a test mode isolates the electrode and injects a known charge so that a production tester can check every channel.
+orpfe is one recording channel for a wearable multichannel neural-acquisition chip on IHP SG13G2, for a 1.08 to 1.32 V supply over 0 to 70 C. It is built from sg13_lv devices, with thick-oxide (sg13_hv) devices in three groups. In the gate-current return, the sink and source on the preamplifier input, the integrators' input pairs, their input pseudo-resistors with the diodes and sinks that bias them, and the start-up bypass switches are thick oxide because they sit on nodes held by 1e11 to 1e13 Ohm or by femtoamperes, where an lv gate would tunnel more current than the node carries. The source's gate follower is thick oxide for its larger Vsg, which lets the source gate reach vdd and turn the source off. The follower sinks of the pseudo-resistors and the control block's diodes and replica sink are thick oxide because an lv device leaks about 1 nA at Vgs = 0 at ff and 70 C, more than the currents of the lowest setting. The channel amplifies the electrode signal by 40 dB (46 dB with the gain pin high) onto a shared 10 pF test bus at under 35 uW. One control voltage (vc) tunes the low cut-off, and a test mode isolates the electrode and injects a known charge so that a production tester can check every channel.
 
 ## 1. Block diagram
 
@@ -16,7 +16,7 @@ The signal passes an isolation gate, a capacitive-feedback preamplifier with a g
                                     +--[gcr: thick-oxide sink and source on x, each from its own integrator on pre_out, settle]
 ```
 
-The lv oxide tunnels, and the preamplifier's x-side input device exchanges tens of picoamperes of gate current with x, far more than the pseudo-resistors carry at the lowest setting. At most corners x gains this current, but at the fast process and 70 C it loses up to about 35 pA. The return (gcr) therefore has two thick-oxide devices on x, an NMOS sink and a PMOS source, each driven by its own integrator that senses pre_out. The sink's integrator holds pre_out 15 mV below vref and the source's holds it 15 mV above, which leaves only one of them active. Between the two the feedback pseudo-resistors carry the rest. The integrators' input resistors are pseudo-resistor pairs biased from vcb like the feedback pair, and their resistance follows vc and the temperature. While the settle pin is high after power-on the integrators run fast and find the current within milliseconds. The control block (vctl) turns vc into the gate line of the pseudo-resistors' follower sinks through a replica, so one vc range serves every corner. Every bias current is mirrored from the 1 uA that the system supplies at ibias. The core (pre_core) is drawn; the other blocks are schematics.
+The lv oxide tunnels, and the preamplifier's x-side input device exchanges tens of picoamperes of gate current with x, far more than the pseudo-resistors carry at the lowest setting. At most corners x gains this current, but at the fast process and 70 C it loses up to about 35 pA. The return (gcr) therefore has two thick-oxide devices on x, an NMOS sink and a PMOS source, each driven by its own integrator that senses pre_out. The sink's integrator holds pre_out 10 mV below vref and the source's holds it 10 mV above, which leaves only one of them active. Between the two the feedback pseudo-resistors carry the rest. The integrators' input resistors are pseudo-resistor pairs whose gates hang from thick-oxide diodes that carry a current from vcb, like the feedback pair's follower current, so their resistance is set by that current and follows vc and the temperature. While the settle pin is high after power-on the integrators run fast and find the current within milliseconds. The control block (vctl) turns vc into the gate line of the pseudo-resistors' follower sinks through a replica, so one vc range serves every corner. Every bias current is mirrored from the 1 uA that the system supplies at ibias. The core (pre_core) is drawn; the other blocks are schematics.
 
 | Port | Direction | Function |
 |---|---|---|
