@@ -33,6 +33,12 @@ alter @v.xch.vsense[acmag] = 0
 alter @i.xch.isense[acmag] = 1
 ac dec 20 1e-6 1e3
 
+* the low end on its own as well, so that its margin can still be read
+* (orpfe.measure) when the high end finds no operating point
+set wr_singlescale
+set wr_vecnames
+wrdata ret_lo.dat ac1.v(xch.sense) ac1.i(v.xch.vsense) ac2.v(xch.sense) ac2.i(v.xch.vsense)
+
 * high end of the vc range from a power-on run of its own: at fast_hot the
 * return's active side there is not the low end's
 alterparam vcv=0.3
