@@ -677,3 +677,24 @@ Failures met on the way:
   short of its device's turn-on (design review, Section 5, case 4)
   would give the solver a defined resting state and the return a fast
   wake; it is the next step and is not built.
+* Three more attempts at that operating point, each on a hand-run copy of
+  the pm_ret deck that ``signoff sim`` wrote at fast_hot (2026-12-25,
+  02:00 to 03:30), changed only in its control lines: (4) the second
+  power-on's end with the source integrator's output and gate set at its
+  resting rail (vbo 1.30 V, vgo 1.32 V) as starting values; (5) gmin
+  stepping (gminsteps 20) before source stepping; (6) continuation in vc
+  from the converged vc = 0 V point, a DC sweep of vc in 5 mV steps. The
+  first two ended where the signed-off run ends (source stepping stops at
+  94 % of the supply with vbo near 0.59 V, moving between iterations).
+  The sweep went smoothly to vc = 0.145 V, pre_out falling from +5.0 to
+  +3.8 mV from vref and vbo staying near 0.43 V, and stopped at 0.15 V
+  (too many iterations). Along the sweep the source integrator's output
+  sat 0.3 V above its mirror's diode with its input 4.7 mV from rh: the
+  integrator's amplifier has a gain of only about 60 there, because its
+  thick-oxide input devices are 1 um long and their drain voltages differ
+  by 0.3 V. The return's low end at fast_hot reads 85.2 deg at 0.079 Hz
+  (low-end data of the CI run of 2026-12-25, 02:50, read with
+  orpfe.measure). The high end stays unmeasured and listed.
+* The fl deck now runs the low end first and writes it on its own, like
+  pm_ret, so that fl_lowest can be read at fast_hot although the high
+  end's operating point is not found there.

@@ -120,10 +120,10 @@ def post_mm(path):
 
 
 def post_fl(path):
-    """Low cut-off at both ends of the control range; the deck runs the high
-    end (vc = 0.3 V) first, as ac1."""
+    """Low cut-off at both ends of the control range; the deck runs the low
+    end (vc = 0 V) first, as ac1, and the high end (vc = 0.3 V) as ac2."""
     figures = []
-    for label, name in (("fl_lo_hz", "ac2.v(out)"), ("fl_hi_hz", "ac1.v(out)")):
+    for label, name in (("fl_lo_hz", "ac1.v(out)"), ("fl_hi_hz", "ac2.v(out)")):
         frequency, response, midband = _band(path, name)
         figures.append((label, cutoff(frequency, response, "low", midband)))
     return figures

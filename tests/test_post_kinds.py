@@ -121,7 +121,7 @@ def test_mm_garbled(tmp_path):
 @pytest.mark.parametrize("lo, hi", [(3.0, 300.0), (300.0, 3.0)])
 def test_fl(tmp_path, lo, hi):
     path = write(tmp_path / "fl.dat", "frequency", F, {
-        "ac1.v(out)": band(F, 100, hi, 1e5), "ac2.v(out)": band(F, 100, lo, 1e5)})
+        "ac1.v(out)": band(F, 100, lo, 1e5), "ac2.v(out)": band(F, 100, hi, 1e5)})
     got = dict(post.post_fl(path))
     assert got["fl_lo_hz"] == pytest.approx(lo, rel=0.01)
     assert got["fl_hi_hz"] == pytest.approx(hi, rel=0.01)
@@ -130,7 +130,7 @@ def test_fl(tmp_path, lo, hi):
 def test_fl_no_cutoff(tmp_path):
     # a response still flat at the lowest frequency has no low cut-off
     path = write(tmp_path / "fl.dat", "frequency", F, {
-        "ac1.v(out)": band(F, 100, 300, 1e5), "ac2.v(out)": band(F, 100, 1e-4, 1e5)})
+        "ac1.v(out)": band(F, 100, 1e-4, 1e5), "ac2.v(out)": band(F, 100, 300, 1e5)})
     with pytest.raises(MeasureError):
         post.post_fl(path)
 
