@@ -693,7 +693,7 @@ Failures met on the way:
   integrator's amplifier has a gain of only about 60 there, because its
   thick-oxide input devices are 1 um long and their drain voltages differ
   by 0.3 V. The return's low end at fast_hot reads 85.2 deg at 0.079 Hz
-  (low-end data of the CI run of 2026-12-25, 02:50, read with
+  (low-end data of the CI run of 2026-12-25, 02:41, read with
   orpfe.measure). The high end stays unmeasured and listed.
 * The fl deck now runs the low end first and writes it on its own, like
   pm_ret, so that fl_lowest can be read at fast_hot although the high
