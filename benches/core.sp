@@ -49,7 +49,7 @@ xinj    vdd 0 e_in in inj pulse vref iso inj_en injector
 xpre    vdd 0 in inj x pre_out pre_out vref vcb ib_pre pre_core
 vset    sset    0       dc 0 pwl(0 0 1m {vdd*rsel} {trel} {vdd*rsel} {trel+100n} 0)
 rset    sset    settle  1k
-xgcr    vdd 0 x pre_out vref ib_aux settle vg vg gcr
+xgcr    vdd 0 x pre_out vref vcb ib_aux settle gcr
 rgain   gain    0       1k
 xs2     vdd 0 pre_out s2_out vref ib_s2 gain stage2
 

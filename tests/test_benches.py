@@ -1,5 +1,6 @@
 # ---------------------------------------------------------------------------
-# test_benches.py   opened channel of the loop benches matches the channel
+# test_benches.py   opened channel of the loop benches matches the channel,
+# and every deck's instances match their subcircuits' ports
 # ---------------------------------------------------------------------------
 import pathlib
 
@@ -35,3 +36,44 @@ def test_ramp_is_generated_and_leaves_measurements():
     assert text == "\n".join(ramp.lines()) + "\n"
     assert "+ 0 {1-rsel*1.0000}" in text and "+ 0.001 {1-rsel*0.0000}" in text
     assert text.rstrip().endswith("td={(1-rsel)*1e3}")
+
+
+# ---------------------------------------------------------------------------
+# every instance of the project's own subcircuits has their port count
+# ---------------------------------------------------------------------------
+
+def subckt_ports(paths):
+    ports = {}
+    for path in paths:
+        for line in pathlib.Path(path).read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                ports[words[1]] = len(words) - 2
+    return ports
+
+
+def instance_mismatches(deck, ports):
+    """(line, expected, found) for each x-line whose last word is a known subcircuit."""
+    misses = []
+    for line in pathlib.Path(deck).read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words or not words[0].lower().startswith("x") or "=" in words[-1]:
+            continue
+        name = words[-1]
+        if name in ports and len(words) - 2 != ports[name]:
+            misses.append((line.strip(), ports[name], len(words) - 2))
+    return misses
+
+
+def test_instances_match_their_subcircuits():
+    ports = subckt_ports(sorted((ROOT / "circuits").glob("*.sp")) + sorted((ROOT / "benches").glob("*.inc")))
+    decks = sorted((ROOT / "benches").rglob("*.sp")) + sorted((ROOT / "benches").glob("*.inc"))
+    misses = [(str(deck),) + miss for deck in decks for miss in instance_mismatches(deck, ports)]
+    assert not misses, misses
+
+
+def test_instance_check_catches_a_missing_port(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("xg vdd 0 x pre_out vref ib_aux settle gcr\nxh vdd 0 x pre_out vref vcb ib settle gcr\n")
+    misses = instance_mismatches(deck, {"gcr": 8})
+    assert [miss[2] for miss in misses] == [7]
