@@ -698,3 +698,39 @@ Failures met on the way:
 * The fl deck now runs the low end first and writes it on its own, like
   pm_ret, so that fl_lowest can be read at fast_hot although the high
   end's operating point is not found there.
+
+16. Noise at fast_hot
+=====================
+
+The CI run of 2026-12-25 (started 02:41) read 9.73 uV at fast_hot against
+8 uV, with 7.75 uV at fast (0 C) and 6.85 uV at slow (70 C). The noise
+bench's groups put 9.33 uV in the core, 1.42 uV in the return, 1.44 uV in
+the gate-current shot noise that ngspice files as igig, 1.38 uV in the
+electrode and 1.28 uV elsewhere. Read device by device from the noise
+summary, two causes stand out:
+
+* The two booster loads of the OTA's regulated cascodes (4/2 um lv PMOS
+  at 1 uA, gate on ib) give 2.5 and 2.7 uV at fast_hot in flicker noise,
+  against about 0.9 uV each at fast: hot, the folding node's resistance
+  falls and more of the booster's load noise reaches the output.
+* Each of the 20 x-side fingers of the input device tunnels through its
+  gate to its drain and source (ngspice's igd and igs), and the shot noise
+  of those currents gives about 6.3 uV at the input over the 20 fingers,
+  more than their flicker (3.2 uV) and thermal noise (1.5 uV). ngspice
+  files igd and igs under the device and not under igig, so the bench
+  counts them in the core's group.
+
+Attempts, each a hand-run noise deck at fast_hot that ``signoff sim``
+wrote for a copy of the project with the change and the core drawn and
+extracted again (2026-12-25, 03:50 to 04:25):
+
+1. Booster loads of 8/4 um (four times the area, the same W/L): 9.22 uV.
+2. Booster loads of 8/2 um over four rppd units each, to degenerate them
+   as the mirror is: 22.1 uV. The units' drop starved the boosters, and
+   the cascodes lost their regulation.
+
+Neither is taken into the design: the first leaves the row missed and
+changes the drawn core late in a session whose CI run takes two hours.
+Without the x-side tunnelling the rest adds to about 6.7 uV, so the row
+needs that shot noise at or below 4.4 uV, half the x-side gate area or an
+input device that does not tunnel. The row stays listed with 9.73 uV.
