@@ -731,6 +731,7 @@ extracted again (2026-12-25, 03:50 to 04:25):
 
 Neither is taken into the design: the first leaves the row missed and
 changes the drawn core late in a session whose CI run takes two hours.
-Without the x-side tunnelling the rest adds to about 6.7 uV, so the row
-needs that shot noise at or below 4.4 uV, half the x-side gate area or an
-input device that does not tunnel. The row stays listed with 9.73 uV.
+With the first attempt's boosters, all but the x-side tunnelling adds to
+about 6.7 uV (7.4 uV in the design as it stands), so the row needs that
+shot noise at or below 4.4 uV: half the x-side gate area, or an input
+device that does not tunnel. The row stays listed with 9.73 uV.
