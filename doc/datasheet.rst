@@ -113,27 +113,61 @@ pseudo-resistor allows, which takes seconds at the lowest setting.
 ==================
 
 The figures come from the sign-off run of ``bash .ci/run`` on a fresh
-clone on 2026-12-24 (started 16:51), with the drawn core extracted and the
+clone on 2026-12-25 (started 02:41), with the drawn core extracted and the
 other blocks as schematics, at 1 kHz with 1 mV in, vc at 0 V (the lowest
-setting) and the gain pin low unless a row says otherwise.
+setting) and the gain pin low unless a row says otherwise. The first table
+gives the five sign-off corners: tt (1.2 V, 27 C), slow (ss, 1.08 V,
+70 C), fast (ff, 1.32 V, 0 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
+(ff, 1.32 V, 70 C). A figure marked * misses its limit and is listed in
+Section 10; "none" marks a run that ended without a figure.
 
-=====================================  ============  ======  ======  ======  =========
-Parameter                              Limit         tt      slow    fast    slow_cold
-=====================================  ============  ======  ======  ======  =========
-Midband gain (dB)                      39 to 41      39.32   39.22   39.38   39.28
-Midband gain, gain high (dB)           45 to 47      45.35   45.25   45.42   45.30
-Input-referred noise, 10 Hz-10 kHz     at most 8     6.51    6.83    7.64    5.62
+=====================================  ============  ======  ======  ======  =========  ========
+Parameter                              Limit         tt      slow    fast    slow_cold  fast_hot
+=====================================  ============  ======  ======  ======  =========  ========
+Midband gain (dB)                      39 to 41      39.32   39.22   39.39   39.27      39.34
+Midband gain, gain high (dB)           45 to 47      45.35   45.25   45.42   45.30      45.36
+Input-referred noise, 10 Hz-10 kHz     at most 8     6.59    6.85    7.75    5.66       9.73*
 (uV rms)
-Low cut-off, vc = 0 V (Hz)             at most 5     3.23    1.73    2.91    3.52
-Low cut-off, vc = 0.3 V (Hz)           at least 200  317     249     392     317
-High cut-off, gain low (kHz)           at least 7    79      64      97      120
-High cut-off, gain high (kHz)          at least 7    79      56      97      60
-Test step error (%)                    within 3      -1.56   -1.52   -1.66   -1.49
-Supply power, bias included (uW)       at most 35    20.1
-Transient gain, gain low (dB)          39 to 41      39.33   39.21   39.37   39.30
-Transient gain, gain high (dB)         45 to 47      45.37   45.24   45.40   45.33
-Start-up to within 50 mV (ms)          at most 1000  3.9     272     6.1     0.8
-=====================================  ============  ======  ======  ======  =========
+Low cut-off, vc = 0 V (Hz)             at most 5     2.57    1.80    2.56    2.06       none*
+Low cut-off, vc = 0.3 V (Hz)           at least 200  290     228     359     272        none*
+High cut-off, gain low (kHz)           at least 7    78      62      96      100        80
+High cut-off, gain high (kHz)          at least 7    78      57      96      60         80
+Peaking over midband (dB)              at most 1     0.01    0.01    0.01    0.01       0.00
+Test step error (%)                    within 3      -1.54   -1.49   -1.68   -1.46      -1.49
+Return loop margin, worse end (deg)    at least 55   83.2    86.1    none*   72.7       85.2 at
+                                                                                        vc = 0 V,
+                                                                                        none at
+                                                                                        0.3 V*
+Supply power, bias included (uW)       at most 35    20.8
+Transient gain, gain low (dB)          39 to 41      39.33   39.22   39.39   39.27      39.43
+Transient gain, gain high (dB)         45 to 47      45.36   45.25   45.43   45.31      45.42
+Start-up to within 50 mV (ms)          at most 1000  2.2     1850*   1.1     845        1850*
+=====================================  ============  ======  ======  ======  =========  ========
+
+The specification's range also holds the crossings between the corners.
+The second table gives the two where the return once failed, from the
+same run.
+
+=====================================  ============  =================  =========
+Parameter                              Limit         ff, 1.08 V,        tt, 70 C
+                                                     vref 0.54 V, 70 C
+=====================================  ============  =================  =========
+Midband gain (dB)                      39 to 41      39.31              39.28
+Input-referred noise (uV rms)          at most 8     9.55*              7.59
+Low cut-off, vc = 0 V (Hz)             at most 5     0.90
+Low cut-off, vc = 0.3 V (Hz)           at least 200  301
+High cut-off, gain low (kHz)           at least 7    72                 73
+Peaking over midband (dB)              at most 1     0.01               0.01
+Return loop margin, worse end (deg)    at least 55   81.3               86.9
+=====================================  ============  =================  =========
+
+The return's margin at fast_hot's low end was read from the run's low-end
+data; at fast its run did not finish within the time-out while other runs
+loaded the machine, and the preamplifier's margin there (123 deg in the
+run of 2026-12-24 16:51) had the same fate. The mismatch rows (30 samples
+at each corner) gave pre_out offsets of -24.5 to -13.5 mV at tt, slow,
+fast and slow_cold and +3.3 to +7.4 mV at fast_hot, and gains of 39.20 to
+39.40 dB; 4 of the 150 samples found no operating point (Section 10).
 
 The gain and the input-referred noise density at tt are drawn below from
 the same run by tools/plots.py.
@@ -210,3 +244,29 @@ buffer and the injector are not drawn yet and are simulated as schematics
 with estimated wire loads.
 
 .. image:: pre_core_layout.png
+
+10. What is not met yet
+=======================
+
+The rows below miss their limits somewhere in the operating range, or
+have no figure there, in the run of Section 5. Each stands in the
+project's pending list with its reason, and the design notes give the
+attempts.
+
+* Noise at fast_hot, 9.73 uV, and at ff, 1.08 V, 70 C, 9.55 uV, against
+  8 uV. Most of it is the shot noise of the gate current that the input
+  device's x-side fingers tunnel to their drains and sources.
+* At fast_hot the operating point at vc = 0.3 V is not found, so neither
+  the low cut-off rows nor the return's margin have a figure there.
+* Start-up: after settle falls the bus leaves the 50 mV band at slow and
+  at fast_hot and stays out until the end of the 1.85 s run.
+* The bus drifts by 72 to 234 mV over 2 s at rest in the transient
+  (row quiet), against 1 mV.
+* 4 of 150 mismatch samples (three at slow_cold, one at fast_hot) find no
+  operating point.
+* The return's margin and the preamplifier's margin at fast have no
+  figure from the last run (time-out).
+* After a change of vc a resting integrator of the return wakes slowly;
+  raise settle for 20 ms after a change of vc (Section 4).
+* The behavioural model, the channel logic with its flow, and the
+  overload and gain-switch rows are not built yet.
