@@ -354,21 +354,32 @@ pseudo-resistors of lv devices, cf of 6 pF). Each has a run.
      - ri is now current-defined (a thick-oxide diode on pre_out carries
        the vcb sink's current and sets ri's gate), and ri cf is sized for
        the worst corner.
-     - PMRET
+     - pm_return in the CI run of 2026-12-25 02:41: 72.7 to 86.1 deg at tt, slow and
+       slow_cold, 86.9 deg at tt and 70 C, 81.3 deg at ff, 1.08 V, 70 C,
+       85.2 deg at fast_hot's low end; peaking at most 0.010 dB at every
+       corner and crossing. fast_hot's high end has no operating point and
+       fast's run timed out (Section 6).
    * - 2
      - Noise at fast_hot has no margin: the return's shot noise is not
        filtered in band.
      - serious
      - None in the return (its devices carry only the net current); the
        input pair's own tunnelling dominates.
-     - NOISEFH
+     - noise at fast_hot in the CI run of 2026-12-25 02:41: 9.73 uV (missed), return group
+       1.42 uV, core group 9.33 uV, of which the x-side fingers'
+       gate-drain and gate-source tunnelling about 6.3 uV (design notes,
+       Section 16). The finding's cause is confirmed for the input device,
+       not for the return.
    * - 3
      - The settle-mode loop's lead is capped by cf against the 1 pF on
        the integrator output, 44 deg at most.
      - serious
      - cf is now 24 pF against the same 1 pF, a spread of 18 between the
        zero and the pole.
-     - STARTUP
+     - startup in the CI run of 2026-12-25 02:41: 2.2 ms at tt, 1.1 ms at fast, 845 ms at
+       slow_cold, and missed at slow and fast_hot, where the bus leaves the
+       band after release and stays out (Section 6). The settle-mode loop
+       itself found its current within 20 ms at every corner.
    * - 4
      - After a vc change a resting integrator wakes at the slew that ri
        allows, tens of seconds.
@@ -385,11 +396,42 @@ pseudo-resistors of lv devices, cf of 6 pF). Each has a run.
      - pm_ret reads an end whose loop gain stays below one over the
        sweep as idle (180 deg, flag idle_hi), and fails a gain that
        reaches one only below the sweep.
-     - Tests of the reader in both orders (test_post_kinds); every pm_ret
-       run prints idle_hi = 1 at vc = 0.3 V.
+     - Tests of the reader in both orders (test_post_kinds); pm_ret
+       prints idle_hi = 1 at vc = 0.3 V at tt, slow, slow_cold and tt at
+       70 C, and at ff, 1.08 V, 70 C the high end crosses (102.9 deg at
+       0.035 Hz).
    * - 6
      - The integrator tails lose headroom at ss, 1.08 V, 0 C.
      - minor
      - Kept: the source integrator is not needed at slow_cold, and the
        sink's tail keeps about three quarters of its current.
      - pm_return at slow_cold (Section 6).
+
+6. The CI run of the two-way return
+===================================
+
+``bash .ci/run`` ran on a fresh clone of main with an empty HOME on
+2026-12-25 from 02:41 for 113 minutes, while hand-run noise and
+operating-point decks loaded the machine beside it (a load of 10 to 14 on
+8 cores). It ended SIGNOFF FAIL: the drawn core's gain bench still had
+the single-sided return's ports, and the pending list did not hold the
+new misses. Both are mended in main; the figures of every row at the five
+corners and two crossings are in the README's results and the
+datasheet's Section 5. For the findings above:
+
+* Finding 14: the crossing rows ran. pm_return_cross 81.3 deg,
+  fl_lowest_cross 0.90 Hz, fh_cross 72.3 kHz and peaking_cross 0.009 dB
+  are met; noise_cross is 9.55 uV (missed). pm_return_hot 86.9 deg,
+  fh_hot 72.9 kHz, noise_hot 7.59 uV and peaking_hot 0.010 dB are met.
+* Finding 15: peaking is at most 0.010 dB at every corner and crossing.
+* Finding 16: noise at fast_hot 9.73 uV (missed), groups as above.
+* Finding 18: the run took 113 minutes, far over the aim of 30. The
+  fast_hot power-on runs and the 150 mismatch samples (each a power-on
+  run, about 2 minutes) take most of it; step and startup ran about 10
+  minutes each at every corner under the load. Time-outs at fast
+  (pm_preamp, pm_return) came from the load.
+* Case 1 of Section 5: met wherever an operating point exists; at
+  fast_hot the high end's operating point is not found after six
+  attempts (design notes, Section 15).
+* Case 6 of Section 5: pm_return at slow_cold 72.7 deg, met.
+
