@@ -379,7 +379,7 @@ pseudo-resistors of lv devices, cf of 6 pF). Each has a run.
      - startup in the CI run of 2026-12-25 02:41: 2.2 ms at tt, 1.1 ms at fast, 845 ms at
        slow_cold, and missed at slow and fast_hot, where the bus leaves the
        band after release and stays out (Section 6). At the end of settle
-       (20 ms) the bus was within 25 mV of vref at every corner (read from
+       (20.9 ms) the bus was within 27 mV of vref at every corner (read from
        the startup records of that run).
    * - 4
      - After a vc change a resting integrator wakes at the slew that ri
