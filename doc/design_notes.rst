@@ -698,6 +698,21 @@ Failures met on the way:
 * The fl deck now runs the low end first and writes it on its own, like
   pm_ret, so that fl_lowest can be read at fast_hot although the high
   end's operating point is not found there.
+* The drawn core's own sign-off (its gain bench) still instanced the
+  single-sided return's ports, so ngspice refused the deck at every
+  corner in the CI run of 2026-12-25 02:41. The instance has the new
+  ports, ``signoff sim`` of that bench gave 39.32 dB at tt, and a test now
+  holds every deck's instances of the project's subcircuits to their port
+  counts (it fails on the old line).
+* In the same CI run the start-up row missed at slow and at fast_hot
+  (1850 ms, the whole window): after settle falls the bus moves away from
+  vref over about 300 ms, to -48.1 mV at slow and +67.7 mV at fast_hot,
+  and then stays there to within 0.1 mV for 1.4 s. The single-sided
+  return met the row (272 ms at slow). A node that holds still to 0.1 mV
+  while its integrators see tens of millivolts of error points at the
+  transient's current tolerance (10 pA, far above the femtoamperes
+  through ri) rather than at the loop, the open question of the quiet
+  row. No design attempt has been made on it yet.
 
 16. Noise at fast_hot
 =====================
