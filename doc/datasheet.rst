@@ -162,7 +162,9 @@ Return loop margin, worse end (deg)    at least 55   81.3               86.9
 =====================================  ============  =================  =========
 
 The return's margin at fast_hot's low end was read from the run's low-end
-data; at fast its run did not finish within the time-out while other runs
+data, and the low cut-off at vc = 0 V there, 0.95 Hz, from the low-end
+record of the CI run of 2026-12-25 04:37 (the row itself has no figure,
+because the run stops at the high end); at fast its run did not finish within the time-out while other runs
 loaded the machine, and the preamplifier's margin there (123 deg in the
 run of 2026-12-24 16:51) had the same fate. The mismatch rows (30 samples
 at each corner) gave pre_out offsets of -24.5 to -13.5 mV at tt, slow,

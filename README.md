@@ -39,7 +39,7 @@ The table gives the figures of the last whole sign-off run of the channel, made 
 | gain | 39 to 41 dB | 39.32 | 39.22 | 39.39 | 39.27 | 39.34 | 39.31 | 39.28 |
 | gain_high | 45 to 47 dB | 45.35 | 45.25 | 45.42 | 45.30 | 45.36 | 45.33 | 45.31 |
 | noise | at most 8 uV | 6.59 | 6.85 | 7.75 | 5.66 | 9.73 (missed) | 9.55 (missed) | 7.59 |
-| fl_lowest (vc = 0 V) | at most 5 Hz | 2.57 | 1.80 | 2.56 | 2.06 | no value (missed) | 0.90 | |
+| fl_lowest (vc = 0 V) | at most 5 Hz | 2.57 | 1.80 | 2.56 | 2.06 | no value (missed); 0.95 from the low-end record of the run of 04:37 | 0.90 | |
 | fl_highest (vc = 0.3 V) | at least 200 Hz | 290 | 228 | 359 | 272 | no value (missed) | 301 | |
 | fh | at least 7 kHz | 78.0 k | 61.7 k | 95.7 k | 99.9 k | 79.9 k | 72.3 k | 72.9 k |
 | fh_high | at least 7 kHz | 77.7 k | 57.5 k | 95.6 k | 59.9 k | 79.9 k | | |
