@@ -436,3 +436,12 @@ datasheet's Section 5. For the findings above:
   attempts (design notes, Section 15).
 * Case 6 of Section 5: pm_return at slow_cold 72.7 deg, met.
 
+A second run on a fresh clone with an empty HOME, started 04:37 on an
+idle machine with the core's bench mended and the pending list brought up
+to date, exited 0 in 85 minutes: pre_core SIGNOFF PASS, orpfe SIGNOFF
+OPEN with every failure pending. Its figures equal the first run's except
+at fast, where pm_preamp now finished (122.3 deg) and pm_return's high
+end still did not converge within the 30-minute time-out (its low end
+84.9 deg at 0.25 Hz). The 85 minutes stay far over the aim of 30
+(finding 18): the 150 mismatch samples, each a power-on run, and pm_pre
+and pm_ret at fast (21 and 30 minutes) take most of it.
