@@ -58,8 +58,6 @@ alter @v.xch.vsense[acmag] = 0
 alter @i.xch.isense[acmag] = 1
 ac dec 20 1e-6 1e3
 
-set wr_singlescale
-set wr_vecnames
 wrdata ret.dat ac1.v(xch.sense) ac1.i(v.xch.vsense) ac2.v(xch.sense) ac2.i(v.xch.vsense) ac3.v(xch.sense) ac3.i(v.xch.vsense) ac4.v(xch.sense) ac4.i(v.xch.vsense)
 .endc
 .end

@@ -72,8 +72,10 @@ def test_instances_match_their_subcircuits():
     assert not misses, misses
 
 
-def test_instance_check_catches_a_missing_port(tmp_path):
+def test_instance_check_catches_a_missing_and_an_extra_port(tmp_path):
     deck = tmp_path / "deck.sp"
-    deck.write_text("xg vdd 0 x pre_out vref ib_aux settle gcr\nxh vdd 0 x pre_out vref vcb ib settle gcr\n")
+    deck.write_text("xg vdd 0 x pre_out vref ib_aux settle gcr\n"
+                    "xh vdd 0 x pre_out vref vcb ib settle gcr\n"
+                    "xi vdd 0 x pre_out vref ib_aux settle vg vg gcr\n")
     misses = instance_mismatches(deck, {"gcr": 8})
-    assert [miss[2] for miss in misses] == [7]
+    assert [miss[2] for miss in misses] == [7, 9]
