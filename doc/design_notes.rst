@@ -713,6 +713,13 @@ Failures met on the way:
   transient's current tolerance (10 pA, far above the femtoamperes
   through ri) rather than at the loop, the open question of the quiet
   row. No design attempt has been made on it yet.
+* In the CI run of 2026-12-25 04:37, on an idle machine, pm_ret at fast
+  did not finish within signoff's 30 minutes: after the second power-on
+  its operating point at vc = 0.3 V was still in source stepping, with
+  singular-matrix warnings on two nets of the extracted core. Its low end
+  reads 84.9 deg at 0.25 Hz. The cause is not known yet; it is the same
+  high-end point that fails at fast_hot, and no attempt has been made at
+  fast itself.
 
 16. Noise at fast_hot
 =====================
