@@ -720,6 +720,12 @@ Failures met on the way:
   reads 84.9 deg at 0.25 Hz. The cause is not known yet; it is the same
   high-end point that fails at fast_hot, and no attempt has been made at
   fast itself.
+* ``signoff sim`` of pm_ret at tt (2026-12-25 06:10) also ran the
+  crossing's supply and temperature on the typical process (1.08 V, vref
+  0.54 V, 70 C, not a row): there too the high end's operating point was
+  not found after the second power-on, while tt gave 83.2 deg and tt at
+  70 C 86.9 deg. The high-end point fails inside the range as well as at
+  fast_hot; a row for it should come with its mend.
 
 16. Noise at fast_hot
 =====================
