@@ -4,11 +4,16 @@
 * x gains tens of pA from the input device's tunnelling at most corners and
 * loses up to about 35 pA at the fast process when hot, so the return has a
 * sink and a source, each closed by its own integrator on sense (pre_out).
-* The sink integrator holds sense at vref - 10 mV and the source integrator
-* at vref + 10 mV (references rl and rh, 50 nA through 200 kOhm), so only one
+* The sink integrator holds sense at vref - 20 mV and the source integrator
+* at vref + 20 mV (references rl and rh, 50 nA through about 400 kOhm), so only one
 * of them is active and the other rests at the rail that turns its device
 * off. In the band between them the feedback pseudo-resistors carry what is
-* left. The offsets come from resistors and not from the input pairs, so the
+* left. The band is this wide because the integrators' amplifiers have a
+* DC gain of only about 60 when hot: a resting integrator must see enough
+* error to saturate its output. With 10 mV it stayed in its linear range,
+* where its output followed the fA-held error at its input sixtyfold, and
+* the operating point at vc = 0.3 V was not found at the fast process.
+* The offsets come from resistors and not from the input pairs, so the
 * start-up tail current moves no balance point and release causes no step.
 *
 * Each integrator's input resistor ri is a pseudo-resistor pair whose gates
@@ -23,7 +28,9 @@
 * In start-up (settle high) ri is bypassed and rz goes in series with cf,
 * so each integrator becomes a gm-C stage with a zero near 1.9 krad/s and
 * the return finds its current within milliseconds. A diode pair across
-* rz lets large steps slew at the tail current.
+* rz lets large steps slew at the tail current. The 400 nA tails slew cf at
+* about 17 V/s, so the active integrator reaches its device's current within
+* the 20 ms of settle from the rail where power-on leaves it.
 
 .subckt gcr vdd vss x sense vref vcb ib settle
 
@@ -31,15 +38,15 @@
 * Bias
 * ---------------------------------------------------------------------------
 xmib  ib    ib      vdd  vdd  sg13_lv_pmos w=20u   l=4u      ; 250 nA diode, wide so the mirrors stay in weak inversion
-xmts  ts    ib      vdd  vdd  sg13_lv_pmos w=16u   l=4u      ; 200 nA tail, sink integrator, starved to about 3/4 at ss, 1.08 V, 0 C
-xmto  to    ib      vdd  vdd  sg13_lv_pmos w=16u   l=4u      ; 200 nA tail, source integrator
+xmts  ts    ib      vdd  vdd  sg13_lv_pmos w=32u   l=4u      ; 400 nA tail, sink integrator, for the slew in settle; starved at ss, 1.08 V, 0 C
+xmto  to    ib      vdd  vdd  sg13_lv_pmos w=32u   l=4u      ; 400 nA tail, source integrator
 xmfo  vgo   ib      vdd  vdd  sg13_lv_pmos w=4u    l=4u      ; 50 nA into the source gate follower
 xmrh  rh    ib      vdd  vdd  sg13_lv_pmos w=4u    l=4u      ; 50 nA into rh
 xmd   dn    ib      vdd  vdd  sg13_lv_pmos w=4u    l=4u      ; 50 nA into the NMOS diode
 xnd   dn    dn      vss  vss  sg13_lv_nmos w=1u    l=8u      ; 50 nA diode
 xnrl  rl    dn      vss  vss  sg13_lv_nmos w=1u    l=8u      ; 50 nA out of rl
-xrh   rh    vref    vss  rhigh w=0.5u l=61u                  ; 200 kOhm, rh 10 mV above vref
-xrl   vref  rl      vss  rhigh w=0.5u l=61u                  ; 200 kOhm, rl 10 mV below vref
+xrh   rh    vref    vss  rhigh w=0.5u l=122u                 ; about 400 kOhm, rh 20 mV above vref
+xrl   vref  rl      vss  rhigh w=0.5u l=122u                 ; matched to xrh, rl 20 mV below vref
 
 * ---------------------------------------------------------------------------
 * Input resistors, a pair to each integrator
@@ -63,7 +70,7 @@ xrbo  mo    gr      vno   vref sg13_hv_pmos w=0.3u  l=24u     ; matched to xras
 * Thick-oxide input pair: vns is held by ri alone, which carries about
 * 65 fA at the lowest setting. 320 um2 a device keeps the gate noise near
 * 1 uV/rtHz at 10 Hz, which the return device turns into current at its gm.
-xpas  ds    rl      ts   ts   sg13_hv_pmos w=400u  l=1u      ; W/L 400 for headroom, 0.52 V at 100 nA at the slow process and 0 C
+xpas  ds    rl      ts   ts   sg13_hv_pmos w=400u  l=1u      ; W/L 400 for headroom, Vsg 0.52 V at 100 nA at ss, 1.08 V, 0 C
 xpbs  vas   vns     ts   ts   sg13_hv_pmos w=400u  l=1u      ; inverting input, matched to xpas
 xlas  ds    ds      vss  vss  sg13_lv_nmos w=4u    l=20u     ; mirror load, 80 um2 against flicker
 xlbs  vas   ds      vss  vss  sg13_lv_nmos w=4u    l=20u     ; matched to xlas
