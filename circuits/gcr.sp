@@ -4,8 +4,8 @@
 * x gains tens of pA from the input device's tunnelling at most corners and
 * loses up to about 35 pA at the fast process when hot, so the return has a
 * sink and a source, each closed by its own integrator on sense (pre_out).
-* The sink integrator holds sense at vref - 20 mV and the source integrator
-* at vref + 20 mV (references rl and rh, 50 nA through about 400 kOhm), so only one
+* The sink integrator holds sense near vref - 16 mV and the source integrator
+* near vref + 16 mV (references rl and rh, 50 nA through rppd), so only one
 * of them is active and the other rests at the rail that turns its device
 * off. In the band between them the feedback pseudo-resistors carry what is
 * left. The band is this wide because the integrators' amplifiers have a
@@ -13,6 +13,9 @@
 * error to saturate its output. With 10 mV it stayed in its linear range,
 * where its output followed the fA-held error at its input sixtyfold, and
 * the operating point at vc = 0.3 V was not found at the fast process.
+* The band is rppd, whose spread is about 10 % over the corners: rhigh
+* made it 1.3 times wider at the slow process when cold, where mismatch
+* samples then found no operating point, and 0.7 times at fast_hot.
 * The offsets come from resistors and not from the input pairs, so the
 * start-up tail current moves no balance point and release causes no step.
 *
@@ -45,8 +48,8 @@ xmrh  rh    ib      vdd  vdd  sg13_lv_pmos w=4u    l=4u      ; 50 nA into rh
 xmd   dn    ib      vdd  vdd  sg13_lv_pmos w=4u    l=4u      ; 50 nA into the NMOS diode
 xnd   dn    dn      vss  vss  sg13_lv_nmos w=1u    l=8u      ; 50 nA diode
 xnrl  rl    dn      vss  vss  sg13_lv_nmos w=1u    l=8u      ; 50 nA out of rl
-xrh   rh    vref    vss  rhigh w=0.5u l=122u                 ; about 400 kOhm, rh 20 mV above vref
-xrl   vref  rl      vss  rhigh w=0.5u l=122u                 ; matched to xrh, rl 20 mV below vref
+xrh   rh    vref    vss  rppd  w=0.5u l=640u                 ; about 330 kOhm, rh 15 to 18 mV above vref, low TC
+xrl   vref  rl      vss  rppd  w=0.5u l=640u                 ; matched to xrh
 
 * ---------------------------------------------------------------------------
 * Input resistors, a pair to each integrator

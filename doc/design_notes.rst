@@ -763,3 +763,54 @@ With the first attempt's boosters, all but the x-side tunnelling adds to
 about 6.7 uV (7.4 uV in the design as it stands), so the row needs that
 shot noise at or below 4.4 uV: half the x-side gate area, or an input
 device that does not tunnel. The row stays listed with 9.73 uV.
+
+17. The return's band, its slew and the power-on run
+====================================================
+
+The operating point at vc = 0.3 V that failed at fast_hot, at fast and at
+tt, 1.08 V, 70 C (Section 15) failed for one cause. The run log of
+``signoff sim`` of pm_ret at fast_hot (2026-12-25 07:44) ends with the
+source integrator's output vbo moving by 1.5 mV between iterations while
+its input sat 7 mV below rh. At that error an amplifier with a DC gain of
+about 60 leaves its output 0.45 V above its balance, in its linear range,
+so the output follows its input sixtyfold, and the input is held by
+femtoamperes through ri, far below the solver's current tolerance. A
+resting integrator has to see enough error to saturate. rl and rh now sit
+20 mV from vref (rhigh 0.5/122 um), so a resting integrator sees at least
+about 15 mV, and the tails are 400 nA, so that settle slews cf at about
+17 V/s. ``signoff sim`` of pm_ret with this change (2026-12-25 08:03 to
+08:30, a copy equal to the commit that took it in) gave 84.4 deg at
+0.092 Hz at fast_hot, 86.1 deg at fast, 84.8 deg at tt, 87.8 deg at tt
+and 70 C, 77.5 deg at slow_cold, 83.5 deg at ff, 1.08 V, 70 C and 87.2 deg
+at tt, 1.08 V, 70 C, each high end idle with both integrators at rest.
+The fast run took 4 minutes, where it had not finished in 30. The same
+band with the old 200 nA tails also found the point at fast_hot
+(84.2 deg). ``signoff sim`` of fl at fast_hot then read 0.947 Hz and
+321 Hz, and of startup at slow 14.5 ms, where it read 1850 ms before.
+
+The wider band moves the offset at pre_out: -33.7 mV at tt, -41.6 mV at
+slow_cold and +13.4 mV at fast_hot at the lowest setting (the same runs),
+against -24.5 to -13.5 mV before. The mismatch samples keep less margin
+to the 50 mV limit.
+
+Start-up at fast_hot still misses. A copy of the start-up deck with the
+return's nodes written out (2026-12-25 08:25) shows the source integrator
+active in settle with pre_out at +10.7 mV and its output still moving
+when settle falls. After release pre_out rises at about 0.3 V/s, a net
+0.25 pA into x, to +68 mV, where the feedback pair carries the
+difference, and stays for over a second, because the return's loop
+crosses at only 0.09 Hz there. The source integrator's input node moves
+at fA over 24 pF, well below a millivolt in a second. The same copy with
+the transient's current tolerance at 1e-12 in place of 1e-11 gave the
+same waveform to 0.5 mV, so the solver is not the cause; the return is
+too slow at fast_hot to hold the bus after a release that leaves it a
+fraction of a picoampere out of balance.
+
+Every power-on run now follows a ramp with a point every 10 us and no
+flat points after it. The ramp of a point every microsecond and flat
+points every 5 us to 5 ms took 8225 time points in a 25 ms run, since
+every point of a PWL source is a breakpoint and each restarts the step at
+a tenth; the new ramp takes about 720, and the operating point after it
+at slow_cold (mismatch sample 1) and at fast_hot reads the same to
+0.05 mV. A smooth ramp from a behavioural source, with no points at all,
+stopped at 'timestep too small' on ibias at 0.23 ms.
