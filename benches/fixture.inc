@@ -17,7 +17,7 @@
 * instantiates the channel as xch, with the 10 pF bus on out.
 * iso_dc, inj_dc and pul_ac put the operating point and the AC runs in test
 * mode (the long-wait bench).
-.param rsel=1 trel=21m vc_on=0 g_on=0 iso_dc=0 inj_dc=0 pul_ac=0
+.param rsel=1 trel=95m vc_on=0 g_on=0 iso_dc=0 inj_dc=0 pul_ac=0
 
 * supplies and bias from the ramp node, with the ammeters vdd, vrf and vvc
 .include benches/ramp.inc

@@ -757,7 +757,20 @@ extracted again (2026-12-25, 03:50 to 04:25):
    as the mirror is: 22.1 uV. The units' drop starved the boosters, and
    the cascodes lost their regulation.
 
-Neither is taken into the design: the first leaves the row missed and
+3. Both input devices at w=100u l=4u ng=10 in place of 200u/2u ng=20
+   (2026-12-25 08:37 to 08:56, the return as in Section 17): 12.53 uV,
+   and 12.74 uV at ff, 1.08 V, 70 C. The overlap tunnelling halves with
+   the width, but at a quarter of the W/L the pair needs about 0.28 V of
+   Vsg in place of 0.22 V to carry its current, its channel holds about
+   four times the inversion charge, and the gate-to-channel tunnelling,
+   which ngspice also books under igd and igs, rises about fourfold. The
+   x-side shot noise stayed at 6.4 uV. The net gate current on x moved by
+   about 100 pA, so at fast_hot the return's sink carried it in place of
+   the source, and the return group rose from 1.4 to 6.4 uV. The pair's
+   lower gm raised the booster loads' and the bias diode's share. At
+   equal area a longer device does not help.
+
+Neither of the first two is taken into the design: the first leaves the row missed and
 changes the drawn core late in a session whose CI run takes two hours.
 With the first attempt's boosters, all but the x-side tunnelling adds to
 about 6.7 uV (7.4 uV in the design as it stands), so the row needs that

@@ -31,7 +31,10 @@ NODESETS = ROOT / "benches/nodesets.inc"
 POWER_ON = ROOT / "benches/power_on.inc"
 POWER_AGAIN = ROOT / "benches/power_again.inc"
 DECK = ROOT / "benches/ac.sp"
-RUN_END = 25e-3
+# Settle stays high for 95 ms of the 100 ms run. With 20 ms of 25 ms, some
+# mismatch samples at slow_cold ended the run with the return's integrators
+# still moving, and Newton and source stepping failed from there.
+RUN_END = 0.1
 CORE = "xch.xpre."
 VC_HIGH = 0.3
 
