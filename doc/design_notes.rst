@@ -788,36 +788,46 @@ its input sat 7 mV below rh. At that error an amplifier with a DC gain of
 about 60 leaves its output 0.45 V above its balance, in its linear range,
 so the output follows its input sixtyfold, and the input is held by
 femtoamperes through ri, far below the solver's current tolerance. A
-resting integrator has to see enough error to saturate. rl and rh now sit
-20 mV from vref (rhigh 0.5/122 um), so a resting integrator sees at least
-about 15 mV, and the tails are 400 nA, so that settle slews cf at about
-17 V/s. ``signoff sim`` of pm_ret with this change (2026-12-25 08:03 to
-08:30, a copy equal to the commit that took it in) gave 84.4 deg at
-0.092 Hz at fast_hot, 86.1 deg at fast, 84.8 deg at tt, 87.8 deg at tt
-and 70 C, 77.5 deg at slow_cold, 83.5 deg at ff, 1.08 V, 70 C and 87.2 deg
-at tt, 1.08 V, 70 C, each high end idle with both integrators at rest.
-The fast run took 4 minutes, where it had not finished in 30. The same
-band with the old 200 nA tails also found the point at fast_hot
-(84.2 deg). ``signoff sim`` of fl at fast_hot then read 0.947 Hz and
-321 Hz, and of startup at slow 14.5 ms, where it read 1850 ms before.
+resting integrator has to see enough error to saturate.
 
-The wider band moves the offset at pre_out: -33.7 mV at tt, -41.6 mV at
-slow_cold and +13.4 mV at fast_hot at the lowest setting (the same runs),
-against -24.5 to -13.5 mV before. The mismatch samples keep less margin
-to the 50 mV limit.
+* rl and rh of rhigh 0.5/122 um (20 mV from vref at tt) and tails of
+  400 nA, so that settle slews cf at about 17 V/s: ``signoff sim`` of
+  pm_ret (2026-12-25 08:03 to 08:30) gave 84.4 deg at 0.092 Hz at
+  fast_hot, 86.1 deg at fast, 84.8 deg at tt, 87.8 deg at tt and 70 C,
+  77.5 deg at slow_cold, 83.5 deg at ff, 1.08 V, 70 C and 87.2 deg at
+  tt, 1.08 V, 70 C, each high end idle with both integrators at rest.
+  The fast run took 4 minutes, where it had not finished in 30. fl at
+  fast_hot read 0.947 Hz and 321 Hz, and startup at slow 14.5 ms, where
+  it read 1850 ms before. The same band with 200 nA tails also found the
+  point at fast_hot (84.2 deg).
+* rhigh falls by 2300 ppm/K and spreads by 25 % over the process, so that
+  band was 1.3 times wider at slow_cold and 0.7 times at fast_hot. The
+  offset at slow_cold reached -41.6 mV, and 5 of the first 11 mismatch
+  samples at slow_cold found no operating point (``signoff sim`` of mm,
+  08:25 to 08:50). Hand-run copies of sample 3 separated the causes: it
+  converged with the old band and 200 nA tails (-21.4 mV), failed with
+  the wide band at either tail current, and converged with rl and rh of
+  rppd 0.5/640 um at either tail current (-28.8 and -27.6 mV). rppd
+  spreads by about 10 % over the corners and has a small temperature
+  coefficient, so the band is now 15 to 18 mV at every corner. pm_ret at
+  fast_hot with it: 84.2 deg, 83.9 deg at ff, 1.08 V, 70 C.
 
 Start-up at fast_hot still misses. A copy of the start-up deck with the
-return's nodes written out (2026-12-25 08:25) shows the source integrator
-active in settle with pre_out at +10.7 mV and its output still moving
-when settle falls. After release pre_out rises at about 0.3 V/s, a net
-0.25 pA into x, to +68 mV, where the feedback pair carries the
-difference, and stays for over a second, because the return's loop
-crosses at only 0.09 Hz there. The source integrator's input node moves
-at fA over 24 pF, well below a millivolt in a second. The same copy with
-the transient's current tolerance at 1e-12 in place of 1e-11 gave the
-same waveform to 0.5 mV, so the solver is not the cause; the return is
-too slow at fast_hot to hold the bus after a release that leaves it a
-fraction of a picoampere out of balance.
+return's nodes written out (2026-12-25 08:25, rhigh band) shows the
+source integrator active in settle with pre_out at +10.7 mV. After
+release pre_out rises at about 0.3 V/s, a net 0.25 pA into x, to +68 mV,
+and stays there. ri's middle node stops 35 mV below pre_out and the
+integrator's input node does not move, so the femtoamperes that ri
+carries at the lowest setting when hot no longer reach cf; the suspected
+sink is leakage on those two nodes, whose junctions face wells on vref.
+Three attempts, each on a copy of the start-up deck at fast_hot: (1) the
+band and tails above, (2) the transient's current tolerance at 1e-12 in
+place of 1e-11 (the same waveform to 0.5 mV, so not the solver), (3)
+settle held for 60 ms in place of 20 (settled at +10.3 mV before
+release, the same +67.7 mV plateau after it). The bus ends 67.7 mV from
+vref in every run, a steady state and not a slow transient. A return
+whose input resistor carries more current than the leakage of its nodes
+when hot is the way out, at the cost of a higher crossing or a larger cf.
 
 Every power-on run now follows a ramp with a point every 10 us and no
 flat points after it. The ramp of a point every microsecond and flat
@@ -827,3 +837,10 @@ a tenth; the new ramp takes about 720, and the operating point after it
 at slow_cold (mismatch sample 1) and at fast_hot reads the same to
 0.05 mV. A smooth ramp from a behavioural source, with no points at all,
 stopped at 'timestep too small' on ibias at 0.23 ms.
+
+The power-on run now holds settle for 95 ms of 100 ms, in place of 20 of
+25. Mismatch samples 2, 4 and 10 at slow_cold, which found no operating
+point from the end of the short run (samples 4 and 10 since the first
+two-way return), each converged from the long one in hand-run copies
+(-29.6, -31.0 and -32.1 mV), in about 25 s for the whole sample. The
+return's integrators were still moving at the short run's end.

@@ -27,14 +27,16 @@ def test_channel_open_follows_channel():
 
 def test_ramp_is_generated_and_leaves_measurements():
     """benches/ramp.inc is tools/ramp.py's output; its points rise over 1 ms
-    when rsel = 1 and are delayed past 1000 s when rsel = 0."""
+    on a parabola when rsel = 1 and are delayed past 1000 s when rsel = 0."""
     import importlib.util
     spec = importlib.util.spec_from_file_location("ramp", ROOT / "tools/ramp.py")
     ramp = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(ramp)
     text = (ROOT / "benches/ramp.inc").read_text()
     assert text == "\n".join(ramp.lines()) + "\n"
-    assert "+ 0 {1-rsel*1.0000}" in text and "+ 0.001 {1-rsel*0.0000}" in text
+    assert "+ 0 {1-rsel*1.000000}" in text and "+ 0.001 {1-rsel*0.000000}" in text
+    # parabolic: a quarter of the way down at half time, flat at the end
+    assert "+ 0.0005 {1-rsel*0.250000}" in text and "+ 0.00099 {1-rsel*0.000100}" in text
     assert text.rstrip().endswith("td={(1-rsel)*1e3}")
 
 
