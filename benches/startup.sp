@@ -4,14 +4,14 @@ startup power-on from zero supply, then the 1 kHz gain at the lowest setting
 * ---------------------------------------------------------------------------
 * No operating point is solved: every node starts at 0 V (uic) and vdd,
 * vref and ibias rise together over 1 ms. settle follows the supply, stays
-* high for 20 ms after the ramp and is released with a 100 ns edge, which is
+* high for 100 ms after the ramp and is released with a 100 ns edge, which is
 * the datasheet's start-up sequence. The 1 mV sine starts at 1.85 s, after
 * the settling window, and the gain is read over the last 100 ms.
 .include circuits/pre_core.sp
 .include circuits/stage2.sp
 .include circuits/channel.sp
 
-.param vcv=0 tsig=1.85 trel=21m rsel=1
+.param vcv=0 tsig=1.85 trel=101m rsel=1
 
 * supplies and bias from the ramp node
 .include benches/ramp.inc

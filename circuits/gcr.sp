@@ -32,8 +32,8 @@
 * so each integrator becomes a gm-C stage with a zero near 1.9 krad/s and
 * the return finds its current within milliseconds. A diode pair across
 * rz lets large steps slew at the tail current. The 400 nA tails slew cf at
-* about 17 V/s, so the active integrator reaches its device's current within
-* the 20 ms of settle from the rail where power-on leaves it.
+* about 17 V/s. At ss, 1.08 V, 0 C they need several tens of ms to settle,
+* so the start-up sequence holds settle for 100 ms.
 
 .subckt gcr vdd vss x sense vref vcb ib settle
 

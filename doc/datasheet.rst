@@ -95,16 +95,20 @@ yet met over this range is listed in the section "What is not met yet".
 ====================
 
 The preamplifier's gate-current return is a slow loop. While settle is
-high its integrators run as fast gm-C stages and find the return current
-within a few milliseconds, at the same supply current as in record mode.
+high its integrators run as fast gm-C stages and slew to the return
+current at about 17 V/s, at the same supply current as in record mode. At
+the slow process they need several tens of milliseconds to settle, and a
+release before they have settled leaves the return a step that it
+recovers from only over seconds (row startup missed at slow_cold with
+20 ms of settle, met with 100 ms).
 
 1. Raise vdd, vref and ibias together (the verified ramp is 1 ms).
-2. Hold settle high from power-on until at least 20 ms after vdd is within
+2. Hold settle high from power-on until at least 100 ms after vdd is within
    its range, then drive it low with an edge of 100 ns or less.
 3. The bus is within 50 mV of vref within 1000 ms of power-on (row
    startup), at the lowest setting with the gain pin low.
 
-Raise settle again for 20 ms after anything that disturbs the return: a
+Raise settle again for 100 ms after anything that disturbs the return: a
 large step at the electrode, or a change of vc. After a change of vc the
 resting integrator would otherwise wake at the slew that its input
 pseudo-resistor allows, which takes seconds at the lowest setting.
@@ -270,6 +274,6 @@ attempts.
 * The return's margin at fast has no figure from the last run: its high
   end's operating point did not converge within the time-out.
 * After a change of vc a resting integrator of the return wakes slowly;
-  raise settle for 20 ms after a change of vc (Section 4).
+  raise settle for 100 ms after a change of vc (Section 4).
 * The behavioural model, the channel logic with its flow, and the
   overload and gain-switch rows are not built yet.

@@ -28,40 +28,40 @@ The lv oxide tunnels, and the preamplifier's x-side input device exchanges tens 
 | ibias | input | 1 uA bias current, drawn from vdd |
 | pulse | input | test pulse, 200 mV to vss |
 | iso, inj_en, gain, en | input | isolation, injection, gain high, buffer enable, active high |
-| settle | input | start-up: fast return servo while high, 20 ms after power-on |
+| settle | input | start-up: fast return servo while high, 100 ms after power-on |
 
 ## 2. Results
 
-The table gives the figures of the last whole sign-off run of the channel, made by `bash .ci/run` on a fresh clone with an empty HOME (2026-12-25, started 04:37, 85 minutes on an idle machine; exit 0, pre_core SIGNOFF PASS, orpfe SIGNOFF OPEN with every failure pending), with the drawn core extracted in every row. An earlier run of the same day (started 02:41, 113 minutes while hand-run decks loaded the machine) gave the same figures, but ended SIGNOFF FAIL: the drawn core's gain bench still had the single-sided return's ports (mended since, with a test that holds every deck's instances to their subcircuits), and the pending list did not yet hold the new misses. The columns are the five sign-off corners and the two crossings where the return once failed: the fast process at 1.08 V, vref 0.54 V and 70 C, and the typical process at 1.2 V and 70 C. Rows not met everywhere stand in signoff/pending with their reasons; "no value" marks a run that ended without a figure.
+The table gives the figures of the last whole sign-off run of the channel, made by `bash .ci/run` on a fresh clone with an empty HOME (2026-12-25, started 09:14, 30 minutes on an idle machine; exit 0, pre_core SIGNOFF PASS, orpfe SIGNOFF OPEN with every failure pending), with the drawn core extracted in every row. The columns are the five sign-off corners and the two crossings where the return once failed: the fast process at 1.08 V, vref 0.54 V and 70 C, and the typical process at 1.2 V and 70 C. Rows not met everywhere stand in signoff/pending with their reasons; "no value" marks a run that ended without a figure.
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot | ff, 1.08 V, 70 C | tt, 70 C |
 |---|---|---|---|---|---|---|---|---|
 | gain | 39 to 41 dB | 39.32 | 39.22 | 39.39 | 39.27 | 39.34 | 39.31 | 39.28 |
 | gain_high | 45 to 47 dB | 45.35 | 45.25 | 45.42 | 45.30 | 45.36 | 45.33 | 45.31 |
-| noise | at most 8 uV | 6.59 | 6.85 | 7.75 | 5.66 | 9.73 (missed) | 9.55 (missed) | 7.59 |
-| fl_lowest (vc = 0 V) | at most 5 Hz | 2.57 | 1.80 | 2.56 | 2.06 | no value (missed); 0.95 from the run's low-end record | 0.90 | |
-| fl_highest (vc = 0.3 V) | at least 200 Hz | 290 | 228 | 359 | 272 | no value (missed) | 301 | |
-| fh | at least 7 kHz | 78.0 k | 61.7 k | 95.7 k | 99.9 k | 79.9 k | 72.3 k | 72.9 k |
-| fh_high | at least 7 kHz | 77.7 k | 57.5 k | 95.6 k | 59.9 k | 79.9 k | | |
-| peaking | at most 1 dB | 0.009 | 0.010 | 0.010 | 0.009 | 0.001 | 0.009 | 0.010 |
-| test_step | within 3 % | -1.54 | -1.49 | -1.68 | -1.46 | -1.49 | | |
-| pm_preamp | at least 55 deg | 124.7 | 126.8 | 122.3 | 131.5 | 96.1 | | |
+| noise | at most 8 uV | 6.61 | 6.85 | 7.78 | 5.66 | 9.73 (missed) | 9.57 (missed) | 7.59 |
+| fl_lowest (vc = 0 V) | at most 5 Hz | 2.46 | 1.74 | 2.41 | 1.99 | 0.95 | 0.90 | |
+| fl_highest (vc = 0.3 V) | at least 200 Hz | 290 | 228 | 359 | 273 | 322 | 297 | |
+| fh | at least 7 kHz | 78.0 k | 60.9 k | 95.6 k | 86.5 k | 79.6 k | 75.1 k | 73.3 k |
+| fh_high | at least 7 kHz | 77.7 k | 58.0 k | 95.5 k | 59.9 k | 79.5 k | | |
+| peaking | at most 1 dB | 0.010 | 0.011 | 0.011 | 0.009 | 0.000 | 0.010 | 0.012 |
+| test_step | within 3 % | -1.53 | -1.50 | -1.67 | -1.45 | -1.49 | | |
+| pm_preamp | at least 55 deg | 124.7 | 127.7 | 122.4 | 131.5 | 95.9 | | |
 | pm_stage2 | at least 55 deg | 83.9 | 84.8 | 81.4 | 85.7 | 82.4 | | |
 | pm_buffer | at least 55 deg | 78.2 | 80.4 | 73.4 | 87.1 | 68.6 | | |
-| pm_return, worse end | at least 55 deg | 83.2 | 86.1 | no value at vc = 0.3 V (time-out, missed); 84.9 at vc = 0 V | 72.7 | no value at vc = 0.3 V (missed); 85.2 at vc = 0 V | 81.3 | 86.9 |
-| power | at most 35 uW | 20.8 | | | | | | |
-| function_tt, function | 39 to 41 dB | 39.33 | 39.22 | 39.39 | 39.27 | 39.43 | | |
-| function_high | 45 to 47 dB | 45.36 | 45.25 | 45.43 | 45.31 | 45.42 | | |
-| startup | at most 1000 ms | 2.2 | 1850 (missed) | 1.1 | 845 | 1850 (missed) | | |
-| offset_mismatch, 30 samples | within 50 mV | -19.7 to -15.6 | -21.4 to -17.2 | -17.4 to -13.5 | -24.5 to -19.4, 3 without a point (missed) | 3.3 to 7.4, 1 without a point (missed) | | |
-| gain_mismatch, 30 samples | 39 to 41 dB | 39.30 to 39.33 | 39.20 to 39.24 | 39.37 to 39.40 | 39.26 to 39.30, same 3 missing | 39.27 to 39.35, same 1 missing | | |
-| fl_spread (stretch) | at most 0.10 | 0.065, 30 samples | | | | | | |
+| pm_return, worse end | at least 55 deg | 84.3 | 86.9 | 86.0 | 74.9 | 84.2 | 83.9 | 87.7 |
+| power | at most 35 uW | 20.4 | | | | | | |
+| function_tt, function | 39 to 41 dB | 39.35 | 39.23 | 39.39 | 39.27 | 39.40 | | |
+| function_high | 45 to 47 dB | 45.38 | 45.25 | 45.42 | 45.30 | 45.40 | | |
+| startup | at most 1000 ms | 6.0 | 766 | 0.96 | 1850 (missed) | 1850 (missed) | | |
+| offset_mismatch, 30 samples | within 50 mV | -31.2 to -25.0 | -34.4 to -27.8 | -30.2 to -23.7 | -33.0 to -26.0 | 13.0 to 18.6 | | |
+| gain_mismatch, 30 samples | 39 to 41 dB | 39.30 to 39.33 | 39.20 to 39.24 | 39.37 to 39.40 | 39.25 to 39.30 | 39.19 to 39.35 | | |
+| fl_spread (stretch) | at most 0.10 | 0.068, 30 samples | | | | | | |
 | test_step_wait | within 3 % | -1.57 | -1.49 | -1.64 | -1.42 | -1.63 | | |
-| quiet | at most 1 mV | 112.9 (missed) | 71.6 (missed) | 224.8 (missed) | 222.5 (missed) | 234.3 (missed) | | |
+| quiet | at most 1 mV | 132.5 (missed) | 81.8 (missed) | 163.9 (missed) | no value (missed) | 252.8 (missed) | | |
 
-pm_return's low end (vc = 0 V) at fast and at fast_hot was read from the run's low-end data with orpfe.measure; at fast_hot its high end has no operating point, and at fast the high end's operating point did not converge within the 30-minute time-out (design notes, Section 15). At vc = 0.3 V the return rests at tt, slow, slow_cold and tt at 70 C (loop gain below one at every frequency), so the low end is the worse one there.
+At vc = 0.3 V the feedback pair carries the net current inside the return's band at every corner and crossing, both integrators rest and the loop gain stays below one, so the low end is the worse one. The quiet run at slow_cold stopped at 1.96 s with a time step too small.
 
-The return of the input device's gate current now has a sink and a source, each behind its own integrator, with current-defined input pseudo-resistors whose resistance follows the feedback pair's over vc and temperature (design notes, Section 15). Its margin holds at 72.7 to 86.9 degrees wherever it was read, hot included, and the response peaks by at most 0.01 dB. What it does not yet do: at fast_hot its operating point at vc = 0.3 V is not found and at fast it is not found within the time-out, after settle falls the bus leaves the 50 mV band at slow and at fast_hot and stays out (the integrators are fed by femtoamperes, far below the transient's current tolerance, the same question as the quiet row), and 4 of 150 mismatch samples find no operating point. The noise at fast_hot is 9.73 uV, most of it the tunnelling shot noise of the input device's x-side fingers (design notes, Section 16). The drawn core alone passes DRC, LVS and, with its bench mended, core_gain (its sign-off in the run of 04:37: SIGNOFF PASS). The model and the channel logic are not built yet.
+The return of the input device's gate current has a sink and a source, each behind its own integrator, with current-defined input pseudo-resistors whose resistance follows the feedback pair's over vc and temperature (design notes, Section 15). The band between the integrators is now 15 to 18 mV a side, set by rppd, wide enough that a resting integrator's output saturates, and the power-on run that gives every deck its operating point holds settle for 95 ms; with both, every corner, crossing and mismatch sample finds its operating point (design notes, Section 17). Its margin holds at 74.9 to 87.7 degrees, and the response peaks by at most 0.012 dB. What it does not yet do: after settle falls the bus leaves the 50 mV band at slow_cold and at fast_hot for more than the 1000 ms window, because the integrators' input resistors carry only femtoamperes at the lowest setting and the return recovers slowly from the step at release. The noise at fast_hot is 9.73 uV, most of it the tunnelling shot noise of the input device's x-side fingers (design notes, Section 16). The drawn core alone passes DRC, LVS and core_gain (its sign-off in the same run: SIGNOFF PASS). The model and the channel logic are not built yet.
 
 ## 3. Running it
 
