@@ -117,34 +117,35 @@ pseudo-resistor allows, which takes seconds at the lowest setting.
 ==================
 
 The figures come from the sign-off run of ``bash .ci/run`` on a fresh
-clone on 2026-12-25 (started 04:37; a run started 02:41 gave the same
-figures), with the drawn core extracted and the
+clone on 2026-12-25 (started 09:14, 30 minutes), with the drawn core extracted and the
 other blocks as schematics, at 1 kHz with 1 mV in, vc at 0 V (the lowest
 setting) and the gain pin low unless a row says otherwise. The first table
 gives the five sign-off corners: tt (1.2 V, 27 C), slow (ss, 1.08 V,
 70 C), fast (ff, 1.32 V, 0 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
-(ff, 1.32 V, 70 C). A mark * stands on a row that misses its limit or
-has no figure at that corner, and is listed in Section 10; "none" marks
-a run that ended without a figure.
+(ff, 1.32 V, 70 C). A mark * stands on a row that misses its limit at
+that corner, and is listed in Section 10. The start-up row comes from a
+second run on a fresh clone (started 10:10, 34 minutes), made after the
+start-up sequence's settle time went from 20 to 100 ms; every other row
+of that run equals the first's.
 
 =====================================  ============  ======  ======  ======  =========  ========
 Parameter                              Limit         tt      slow    fast    slow_cold  fast_hot
 =====================================  ============  ======  ======  ======  =========  ========
 Midband gain (dB)                      39 to 41      39.32   39.22   39.39   39.27      39.34
 Midband gain, gain high (dB)           45 to 47      45.35   45.25   45.42   45.30      45.36
-Input-referred noise, 10 Hz-10 kHz     at most 8     6.59    6.85    7.75    5.66       9.73*
+Input-referred noise, 10 Hz-10 kHz     at most 8     6.61    6.85    7.78    5.66       9.73*
 (uV rms)
-Low cut-off, vc = 0 V (Hz)             at most 5     2.57    1.80    2.56    2.06       none*
-Low cut-off, vc = 0.3 V (Hz)           at least 200  290     228     359     272        none*
-High cut-off, gain low (kHz)           at least 7    78      62      96      100        80
-High cut-off, gain high (kHz)          at least 7    78      57      96      60         80
+Low cut-off, vc = 0 V (Hz)             at most 5     2.46    1.74    2.41    1.99       0.95
+Low cut-off, vc = 0.3 V (Hz)           at least 200  290     228     359     273        322
+High cut-off, gain low (kHz)           at least 7    78      61      96      86         80
+High cut-off, gain high (kHz)          at least 7    78      58      96      60         80
 Peaking over midband (dB)              at most 1     0.01    0.01    0.01    0.01       0.00
-Test step error (%)                    within 3      -1.54   -1.49   -1.68   -1.46      -1.49
-Return loop margin, worse end (deg)    at least 55   83.2    86.1    84.9*   72.7       85.2*
-Supply power, bias included (uW)       at most 35    20.8
-Transient gain, gain low (dB)          39 to 41      39.33   39.22   39.39   39.27      39.43
-Transient gain, gain high (dB)         45 to 47      45.36   45.25   45.43   45.31      45.42
-Start-up to within 50 mV (ms)          at most 1000  2.2     1850*   1.1     845        1850*
+Test step error (%)                    within 3      -1.53   -1.50   -1.67   -1.45      -1.49
+Return loop margin, worse end (deg)    at least 55   84.3    86.9    86.0    74.9       84.2
+Supply power, bias included (uW)       at most 35    20.4
+Transient gain, gain low (dB)          39 to 41      39.35   39.23   39.39   39.27      39.40
+Transient gain, gain high (dB)         45 to 47      45.38   45.25   45.42   45.30      45.40
+Start-up to within 50 mV (ms)          at most 1000  6.0     13.4    0.96    13.6       1850*
 =====================================  ============  ======  ======  ======  =========  ========
 
 The specification's range also holds the crossings between the corners.
@@ -156,25 +157,22 @@ Parameter                              Limit         ff, 1.08 V,        tt, 70 C
                                                      vref 0.54 V, 70 C
 =====================================  ============  =================  =========
 Midband gain (dB)                      39 to 41      39.31              39.28
-Input-referred noise (uV rms)          at most 8     9.55*              7.59
+Input-referred noise (uV rms)          at most 8     9.57*              7.59
 Low cut-off, vc = 0 V (Hz)             at most 5     0.90
-Low cut-off, vc = 0.3 V (Hz)           at least 200  301
-High cut-off, gain low (kHz)           at least 7    72                 73
+Low cut-off, vc = 0.3 V (Hz)           at least 200  297
+High cut-off, gain low (kHz)           at least 7    75                 73
 Peaking over midband (dB)              at most 1     0.01               0.01
-Return loop margin, worse end (deg)    at least 55   81.3               86.9
+Return loop margin, worse end (deg)    at least 55   83.9               87.7
 =====================================  ============  =================  =========
 
-At fast and fast_hot the return's margin in the table is its low end's
-(vc = 0 V), read from the run's low-end data: at fast_hot the high end
-has no operating point, and at fast its operating point did not converge
-within the 30-minute time-out, so the row has no figure at either. The
-low cut-off at vc = 0 V at fast_hot, 0.95 Hz, was read from the same
-run's low-end record; the row itself has no figure there, because the
-run stops at the high end. The preamplifier's own loop margin is 122.3 to
-131.5 deg at tt, slow, fast and slow_cold and 96.1 deg at fast_hot. The mismatch rows (30 samples
-at each corner) gave pre_out offsets of -24.5 to -13.5 mV at tt, slow,
-fast and slow_cold and +3.3 to +7.4 mV at fast_hot, and gains of 39.20 to
-39.40 dB; 4 of the 150 samples found no operating point (Section 10).
+At vc = 0.3 V the feedback pair carries the net current inside the
+return's band at every corner, both integrators rest and the loop gain
+stays below one, so the margin in the table is the low end's. The
+preamplifier's own loop margin is 122.4 to 131.5 deg at tt, slow, fast
+and slow_cold and 95.9 deg at fast_hot. The mismatch rows (30 samples at
+each corner, every one with its operating point) gave pre_out offsets of
+-34.4 to -23.7 mV at tt, slow, fast and slow_cold and +13.0 to +18.6 mV
+at fast_hot, and gains of 39.19 to 39.40 dB.
 
 The gain and the input-referred noise density at tt are drawn below from
 the same run by tools/plots.py.
@@ -260,19 +258,14 @@ have no figure there, in the run of Section 5. Each stands in the
 project's pending list with its reason, and the design notes give the
 attempts.
 
-* Noise at fast_hot, 9.73 uV, and at ff, 1.08 V, 70 C, 9.55 uV, against
+* Noise at fast_hot, 9.73 uV, and at ff, 1.08 V, 70 C, 9.57 uV, against
   8 uV. Most of it is the shot noise of the gate current that the input
   device's x-side fingers tunnel to their drains and sources.
-* At fast_hot the operating point at vc = 0.3 V is not found, so neither
-  the low cut-off rows nor the return's margin have a figure there.
-* Start-up: after settle falls the bus leaves the 50 mV band at slow and
-  at fast_hot and stays out until the end of the 1.85 s run.
-* The bus drifts by 72 to 234 mV over 2 s at rest in the transient
-  (row quiet), against 1 mV.
-* 4 of 150 mismatch samples (three at slow_cold, one at fast_hot) find no
-  operating point.
-* The return's margin at fast has no figure from the last run: its high
-  end's operating point did not converge within the time-out.
+* Start-up at fast_hot: after settle falls the bus rises to +67.7 mV and
+  stays out of the 50 mV band for the rest of the 1.85 s run.
+* The bus drifts by 82 to 253 mV over 2 s at rest in the transient
+  (row quiet), against 1 mV, and at slow_cold that run stops at 1.96 s
+  with a time step too small.
 * After a change of vc a resting integrator of the return wakes slowly;
   raise settle for 100 ms after a change of vc (Section 4).
 * The behavioural model, the channel logic with its flow, and the

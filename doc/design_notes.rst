@@ -815,19 +815,38 @@ resting integrator has to see enough error to saturate.
 Start-up at fast_hot still misses. A copy of the start-up deck with the
 return's nodes written out (2026-12-25 08:25, rhigh band) shows the
 source integrator active in settle with pre_out at +10.7 mV. After
-release pre_out rises at about 0.3 V/s, a net 0.25 pA into x, to +68 mV,
-and stays there. ri's middle node stops 35 mV below pre_out and the
-integrator's input node does not move, so the femtoamperes that ri
-carries at the lowest setting when hot no longer reach cf; the suspected
-sink is leakage on those two nodes, whose junctions face wells on vref.
-Three attempts, each on a copy of the start-up deck at fast_hot: (1) the
-band and tails above, (2) the transient's current tolerance at 1e-12 in
-place of 1e-11 (the same waveform to 0.5 mV, so not the solver), (3)
-settle held for 60 ms in place of 20 (settled at +10.3 mV before
-release, the same +67.7 mV plateau after it). The bus ends 67.7 mV from
-vref in every run, a steady state and not a slow transient. A return
-whose input resistor carries more current than the leakage of its nodes
-when hot is the way out, at the cost of a higher crossing or a larger cf.
+release pre_out rises at about 0.3 V/s, as if x received a net 0.25 pA,
+to +68 mV, where the feedback pair carries the difference, and stays
+there for over a second. ri's middle node stops 35 mV below pre_out, and
+the integrator's input node moves by less than a millivolt in a second,
+so the return recovers only at the femtoamperes that ri carries at the
+lowest setting when hot. Attempts, each on a copy of the start-up deck at
+fast_hot:
+
+1. The band and tails above: 1850 ms.
+2. The transient's current tolerance at 1e-12 in place of 1e-11: the same
+   waveform to 0.5 mV, so not the solver's tolerance.
+3. Settle held for 60 ms, then 100 ms, in place of 20: the bus settled at
+   +10.3 and +12.0 mV before release and reached the same +67.7 mV
+   plateau after it.
+4. ri at half its length, twice its current, with cf at 24 pF or 48 pF
+   (2026-12-25 10:00, settle 100 ms): the same plateau; with 24 pF the
+   bus came back into the band at 1.59 s, with 48 pF not by 1.85 s.
+
+A copy with settle at 100 ms and more nodes written out (10:07) shows
+that after release the source's gate moves by less than 1 mV, the
+integrator's input node not at all and x by less than 0.1 mV, while
+pre_out ramps from +12.7 to +68.4 mV over 0.4 s. What changes at x by a
+fraction of a picoampere at release is not found yet.
+
+The CI run of 2026-12-25 09:14 (30 minutes) also missed start-up at
+slow_cold (1850 ms, 845 ms in the run of 04:37): the bus fell to
+-250 mV after release and was still at -85 mV at 1.84 s. At the slow
+process when cold the 400 nA tails are starved and the integrators were
+still slewing when settle fell at 20 ms, so shorting rz stepped the
+sink's gate. Hand-run copies of that run's start-up decks with settle
+held for 100 ms read 13.6 ms at slow_cold and 13.4 ms at slow (766 ms in
+the run). The datasheet's start-up sequence now holds settle for 100 ms.
 
 Every power-on run now follows a ramp with a point every 10 us and no
 flat points after it. The ramp of a point every microsecond and flat

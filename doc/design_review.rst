@@ -445,3 +445,36 @@ end still did not converge within the 30-minute time-out (its low end
 84.9 deg at 0.25 Hz). The 85 minutes stay far over the aim of 30
 (finding 18): the 150 mismatch samples, each a power-on run, and pm_pre
 and pm_ret at fast (21 and 30 minutes) take most of it.
+
+7. The CI run of the return's band
+==================================
+
+``bash .ci/run`` ran on a fresh clone of main with an empty HOME on
+2026-12-25 from 09:14 on an idle machine and exited 0 in 30 minutes:
+pre_core SIGNOFF PASS, orpfe SIGNOFF OPEN with every failure pending.
+The return's band is 15 to 18 mV a side (rppd), its integrators' tails
+are 400 nA, the power-on run behind every operating point holds settle
+for 95 ms, and its ramp has a point every 10 us (design notes,
+Section 17). For the findings above:
+
+* Case 1 of Section 5: pm_return is met at every corner and crossing at
+  both ends of the vc range, 74.9 to 87.7 deg; the high end is idle
+  everywhere.
+* Finding 14: pm_return_cross 83.9 deg, fl_lowest_cross 0.90 Hz,
+  fh_cross 75.1 kHz and peaking_cross 0.010 dB met; noise_cross 9.57 uV
+  missed. pm_return_hot 87.7 deg, fh_hot 73.3 kHz, noise_hot 7.59 uV and
+  peaking_hot 0.012 dB met.
+* Finding 15: peaking is at most 0.012 dB at every corner and crossing.
+* Finding 16: noise at fast_hot 9.73 uV (missed); a third attempt on the
+  input pair is in the design notes, Section 16.
+* Finding 18: the run took 30 minutes, from 85. The power-on run takes
+  about a tenth of its former time points, and every operating point at
+  the fast process converges from its end.
+* Mismatch: all 150 samples found their operating point, with offsets of
+  -34.4 to +18.6 mV and gains of 39.19 to 39.40 dB.
+* Start-up missed at slow_cold and fast_hot (1850 ms, the whole window)
+  with 20 ms of settle; met at tt, slow and fast. A second run on a
+  fresh clone, started 10:10 with settle held for 100 ms in the start-up
+  sequence, exited 0 in 34 minutes with every other figure equal, and
+  read 6.0, 13.4, 0.96 and 13.6 ms at tt, slow, fast and slow_cold;
+  fast_hot still reads 1850 ms (design notes, Section 17).

@@ -32,7 +32,7 @@ The lv oxide tunnels, and the preamplifier's x-side input device exchanges tens 
 
 ## 2. Results
 
-The table gives the figures of the last whole sign-off run of the channel, made by `bash .ci/run` on a fresh clone with an empty HOME (2026-12-25, started 09:14, 30 minutes on an idle machine; exit 0, pre_core SIGNOFF PASS, orpfe SIGNOFF OPEN with every failure pending), with the drawn core extracted in every row. The columns are the five sign-off corners and the two crossings where the return once failed: the fast process at 1.08 V, vref 0.54 V and 70 C, and the typical process at 1.2 V and 70 C. Rows not met everywhere stand in signoff/pending with their reasons; "no value" marks a run that ended without a figure.
+The table gives the figures of the last whole sign-off run of the channel, made by `bash .ci/run` on a fresh clone with an empty HOME (2026-12-25, started 09:14, 30 minutes on an idle machine; exit 0, pre_core SIGNOFF PASS, orpfe SIGNOFF OPEN with every failure pending), with the drawn core extracted in every row. The start-up row comes from a second such run (started 10:10, 34 minutes, exit 0), made after the start-up sequence's settle time went from 20 to 100 ms; every other figure of that run equals the first's. The columns are the five sign-off corners and the two crossings where the return once failed: the fast process at 1.08 V, vref 0.54 V and 70 C, and the typical process at 1.2 V and 70 C. Rows not met everywhere stand in signoff/pending with their reasons; "no value" marks a run that ended without a figure.
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot | ff, 1.08 V, 70 C | tt, 70 C |
 |---|---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The table gives the figures of the last whole sign-off run of the channel, made 
 | power | at most 35 uW | 20.4 | | | | | | |
 | function_tt, function | 39 to 41 dB | 39.35 | 39.23 | 39.39 | 39.27 | 39.40 | | |
 | function_high | 45 to 47 dB | 45.38 | 45.25 | 45.42 | 45.30 | 45.40 | | |
-| startup | at most 1000 ms | 6.0 | 766 | 0.96 | 1850 (missed) | 1850 (missed) | | |
+| startup | at most 1000 ms | 6.0 | 13.4 | 0.96 | 13.6 | 1850 (missed) | | |
 | offset_mismatch, 30 samples | within 50 mV | -31.2 to -25.0 | -34.4 to -27.8 | -30.2 to -23.7 | -33.0 to -26.0 | 13.0 to 18.6 | | |
 | gain_mismatch, 30 samples | 39 to 41 dB | 39.30 to 39.33 | 39.20 to 39.24 | 39.37 to 39.40 | 39.25 to 39.30 | 39.19 to 39.35 | | |
 | fl_spread (stretch) | at most 0.10 | 0.068, 30 samples | | | | | | |
@@ -61,7 +61,7 @@ The table gives the figures of the last whole sign-off run of the channel, made 
 
 At vc = 0.3 V the feedback pair carries the net current inside the return's band at every corner and crossing, both integrators rest and the loop gain stays below one, so the low end is the worse one. The quiet run at slow_cold stopped at 1.96 s with a time step too small.
 
-The return of the input device's gate current has a sink and a source, each behind its own integrator, with current-defined input pseudo-resistors whose resistance follows the feedback pair's over vc and temperature (design notes, Section 15). The band between the integrators is now 15 to 18 mV a side, set by rppd, wide enough that a resting integrator's output saturates, and the power-on run that gives every deck its operating point holds settle for 95 ms; with both, every corner, crossing and mismatch sample finds its operating point (design notes, Section 17). Its margin holds at 74.9 to 87.7 degrees, and the response peaks by at most 0.012 dB. What it does not yet do: after settle falls the bus leaves the 50 mV band at slow_cold and at fast_hot for more than the 1000 ms window, because the integrators' input resistors carry only femtoamperes at the lowest setting and the return recovers slowly from the step at release. The noise at fast_hot is 9.73 uV, most of it the tunnelling shot noise of the input device's x-side fingers (design notes, Section 16). The drawn core alone passes DRC, LVS and core_gain (its sign-off in the same run: SIGNOFF PASS). The model and the channel logic are not built yet.
+The return of the input device's gate current has a sink and a source, each behind its own integrator, with current-defined input pseudo-resistors whose resistance follows the feedback pair's over vc and temperature (design notes, Section 15). The band between the integrators is now 15 to 18 mV a side, set by rppd, wide enough that a resting integrator's output saturates, and the power-on run that gives every deck its operating point holds settle for 95 ms; with both, every corner, crossing and mismatch sample finds its operating point (design notes, Section 17). Its margin holds at 74.9 to 87.7 degrees, and the response peaks by at most 0.012 dB. What it does not yet do: at fast_hot, after settle falls, the bus leaves the 50 mV band for the rest of the run, because the integrators' input resistors carry only femtoamperes at the lowest setting when hot and the return recovers from a fraction of a picoampere of imbalance at release only over seconds (design notes, Section 17). The noise at fast_hot is 9.73 uV, most of it the tunnelling shot noise of the input device's x-side fingers (design notes, Section 16). The drawn core alone passes DRC, LVS and core_gain (its sign-off in the same run: SIGNOFF PASS). The model and the channel logic are not built yet.
 
 ## 3. Running it
 
