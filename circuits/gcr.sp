@@ -29,11 +29,11 @@
 * channel carries when hot.
 *
 * In start-up (settle high) ri is bypassed and rz goes in series with cf,
-* so each integrator becomes a gm-C stage with a zero near 1.9 krad/s and
-* the return finds its current within milliseconds. A diode pair across
-* rz lets large steps slew at the tail current. The 400 nA tails slew cf at
-* about 17 V/s. At ss, 1.08 V, 0 C they need several tens of ms to settle,
-* so the start-up sequence holds settle for 100 ms.
+* so each integrator becomes a gm-C stage with a zero near 1.9 krad/s. A
+* diode pair across rz lets large steps slew at the tail current. The
+* 400 nA tails slew cf at about 17 V/s. At ss, 1.08 V, 0 C they need
+* several tens of ms to settle, so the start-up sequence holds settle for
+* 100 ms.
 
 .subckt gcr vdd vss x sense vref vcb ib settle
 
