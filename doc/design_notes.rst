@@ -848,14 +848,22 @@ sink's gate. Hand-run copies of that run's start-up decks with settle
 held for 100 ms read 13.6 ms at slow_cold and 13.4 ms at slow (766 ms in
 the run). The datasheet's start-up sequence now holds settle for 100 ms.
 
-Every power-on run now follows a ramp with a point every 10 us and no
-flat points after it. The ramp of a point every microsecond and flat
-points every 5 us to 5 ms took 8225 time points in a 25 ms run, since
-every point of a PWL source is a breakpoint and each restarts the step at
-a tenth; the new ramp takes about 720, and the operating point after it
-at slow_cold (mismatch sample 1) and at fast_hot reads the same to
-0.05 mV. A smooth ramp from a behavioural source, with no points at all,
-stopped at 'timestep too small' on ibias at 0.23 ms.
+Every power-on run now follows a parabolic ramp, 1 - (1 - t/1 ms)^2,
+with a point every 10 us and no flat points after it. The ramp of a point
+every microsecond and flat points every 5 us to 5 ms took 8225 time
+points in a 25 ms run, since every point of a PWL source is a breakpoint
+and each restarts the step at a tenth. Failures met on the way:
+
+* A straight ramp with a point every 10 us and no flat points (about 720
+  time points) read the same operating point to 0.05 mV at slow_cold and
+  fast_hot, but in the fast_hot mismatch run (2026-12-25 09:05) samples
+  2, 3, 6 and 8 stopped at 'timestep too small' on ibias at 1.15 ms, just
+  after the ramp's corner. The parabolic ramp meets 1 V with zero slope;
+  those four samples and slow_cold sample 2 then converged in about 21 s
+  each. Flat points every 5 or 20 us after the straight ramp also carried
+  sample 2 through, in 44 and 24 s.
+* A smooth ramp from a behavioural source, with no points at all, stopped
+  at 'timestep too small' on ibias at 0.23 ms.
 
 The power-on run now holds settle for 95 ms of 100 ms, in place of 20 of
 25. Mismatch samples 2, 4 and 10 at slow_cold, which found no operating

@@ -454,7 +454,7 @@ and pm_ret at fast (21 and 30 minutes) take most of it.
 pre_core SIGNOFF PASS, orpfe SIGNOFF OPEN with every failure pending.
 The return's band is 15 to 18 mV a side (rppd), its integrators' tails
 are 400 nA, the power-on run behind every operating point holds settle
-for 95 ms, and its ramp has a point every 10 us (design notes,
+for 95 ms, and its parabolic ramp has a point every 10 us (design notes,
 Section 17). For the findings above:
 
 * Case 1 of Section 5: pm_return is met at every corner and crossing at

@@ -16,7 +16,7 @@ The signal passes an isolation gate, a capacitive-feedback preamplifier with a g
                                     +--[gcr: thick-oxide sink and source on x, each from its own integrator on pre_out, settle]
 ```
 
-The lv oxide tunnels, and the preamplifier's x-side input device exchanges tens of picoamperes of gate current with x, far more than the pseudo-resistors carry at the lowest setting. At most corners x gains this current, but at the fast process and 70 C it loses up to about 35 pA. The return (gcr) therefore has two thick-oxide devices on x, an NMOS sink and a PMOS source, each driven by its own integrator that senses pre_out. The sink's integrator holds pre_out 20 mV below vref and the source's holds it 20 mV above, which leaves only one of them active; the band is wide enough for the resting integrator's output to saturate. Between the two the feedback pseudo-resistors carry the rest. The integrators' input resistors are pseudo-resistor pairs whose gates hang from thick-oxide diodes that carry a current from vcb, like the feedback pair's follower current, so their resistance is set by that current and follows vc and the temperature. While the settle pin is high after power-on the integrators run fast and find the current within milliseconds. The control block (vctl) turns vc into the gate line of the pseudo-resistors' follower sinks through a replica, so one vc range serves every corner. Every bias current is mirrored from the 1 uA that the system supplies at ibias. The core (pre_core) is drawn; the other blocks are schematics.
+The lv oxide tunnels, and the preamplifier's x-side input device exchanges tens of picoamperes of gate current with x, far more than the pseudo-resistors carry at the lowest setting. At most corners x gains this current, but at the fast process and 70 C it loses up to about 35 pA. The return (gcr) therefore has two thick-oxide devices on x, an NMOS sink and a PMOS source, each driven by its own integrator that senses pre_out. The sink's integrator holds pre_out about 16 mV below vref and the source's holds it about 16 mV above, which leaves only one of them active; the band is wide enough for the resting integrator's output to saturate. Between the two the feedback pseudo-resistors carry the rest. The integrators' input resistors are pseudo-resistor pairs whose gates hang from thick-oxide diodes that carry a current from vcb, like the feedback pair's follower current, so their resistance is set by that current and follows vc and the temperature. While the settle pin is high after power-on the integrators run fast and find the current within milliseconds. The control block (vctl) turns vc into the gate line of the pseudo-resistors' follower sinks through a replica, so one vc range serves every corner. Every bias current is mirrored from the 1 uA that the system supplies at ibias. The core (pre_core) is drawn; the other blocks are schematics.
 
 | Port | Direction | Function |
 |---|---|---|
