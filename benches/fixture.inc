@@ -16,8 +16,9 @@
 * include). The deck
 * instantiates the channel as xch, with the 10 pF bus on out.
 * iso_dc, inj_dc and pul_ac put the operating point and the AC runs in test
-* mode (the long-wait bench).
-.param rsel=1 trel=95m vc_on=0 g_on=0 iso_dc=0 inj_dc=0 pul_ac=0
+* mode (the long-wait bench). settle_dc holds settle high in the operating
+* point, and a trel past the run's end keeps it high through the power-on.
+.param rsel=1 trel=95m vc_on=0 g_on=0 iso_dc=0 inj_dc=0 pul_ac=0 settle_dc=0
 
 * supplies and bias from the ramp node, with the ammeters vdd, vrf and vvc
 .include benches/ramp.inc
@@ -46,7 +47,7 @@ ren    eset   en     1k
 epul   pset_r 0      ramp   0      0.2
 vpul   pset   pset_r dc 0 ac {pul_ac} pwl(0 0 {tpul} 0 {tpul+100n} {-0.2*(1-rsel)})
 rpul   pset   pulse  1k
-vset   sset   0      dc 0 pwl(0 0 1m {vdd*rsel} {trel} {vdd*rsel} {trel+100n} 0)
+vset   sset   0      dc {vdd*settle_dc} pwl(0 0 1m {vdd*rsel} {trel} {vdd*rsel} {trel+100n} 0)
 rset   sset   settle 1k
 
 * starting values and iteration limit of the operating point: Newton

@@ -74,6 +74,15 @@ def post_return(path):
     return list(figures.items())
 
 
+def post_return_settle(path):
+    """Return loop with settle high, vc = 0: one double injection at sense.
+
+    In start-up one integrator is always a gm-C stage in the loop, so an
+    idle loop is an error here, not a pass.
+    """
+    return post_pm(path, RETURN_VECTORS["lo"])
+
+
 def _scale_of(vectors):
     return next(iter(vectors.values()))
 
@@ -329,6 +338,7 @@ KINDS = {
     "pm": post_pm,
     "pm_channel": post_pm_channel,
     "return": post_return,
+    "return_settle": post_return_settle,
     "ac": post_ac,
     "mm": post_mm,
     "fl": post_fl,

@@ -493,6 +493,60 @@ def test_return_garbled(tmp_path, damage):
 
 
 # ---------------------------------------------------------------------------
+# return_settle: one double injection at sense with settle high
+# ---------------------------------------------------------------------------
+
+FSETTLE = np.logspace(-2, 6, 161)
+# x on C2 from 0.1 Hz, crossing near 700 Hz, with and without a lag from
+# 50 to 500 Hz in the integrator stage
+CLEAN = lambda f: 7e3 / ((1 + 1j * f / 0.1) * (1 + 1j * f / 2e4))
+LAGGED = lambda f: 10 * CLEAN(f) * (1 + 1j * f / 500.0) / (1 + 1j * f / 50.0)
+
+
+def settle_file(tmp_path, T, drop=None):
+    v1, i1, v2, i2 = probe_runs(T, FSETTLE)
+    vectors = {"ac1.v(xch.sense)": v1, "ac1.i(v.xch.vsense)": i1,
+               "ac2.v(xch.sense)": v2, "ac2.i(v.xch.vsense)": i2}
+    vectors.pop(drop, None)
+    return write(tmp_path / "ret_settle.dat", "frequency", FSETTLE, vectors)
+
+
+def exact_margin(T):
+    f = np.logspace(-2, 6, 200001)
+    k = np.nonzero(np.abs(T(f)) < 1)[0][0]
+    return 180 + np.degrees(np.angle(T(f[k]))), f[k]
+
+
+@pytest.mark.parametrize("T", [LAGGED, CLEAN])
+def test_return_settle_margin(tmp_path, T):
+    got = dict(post.post_return_settle(settle_file(tmp_path, T)))
+    pm, fc = exact_margin(T)
+    assert got["pm_deg"] == pytest.approx(pm, abs=0.3)
+    assert got["ugf_hz"] == pytest.approx(fc, rel=0.01)
+
+
+def test_return_settle_lag_costs_margin(tmp_path):
+    lagged = dict(post.post_return_settle(settle_file(tmp_path, LAGGED)))
+    clean = dict(post.post_return_settle(settle_file(tmp_path, CLEAN)))
+    assert clean["pm_deg"] - lagged["pm_deg"] > 20
+
+
+def test_return_settle_idle_loop_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.post_return_settle(settle_file(tmp_path, lambda f: 1e-3 * CLEAN(f) / CLEAN(1e-2)))
+
+
+def test_return_settle_positive_feedback_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.post_return_settle(settle_file(tmp_path, lambda f: -CLEAN(f)))
+
+
+def test_return_settle_missing_vector(tmp_path):
+    with pytest.raises(WrdataError):
+        post.post_return_settle(settle_file(tmp_path, CLEAN, drop="ac2.i(v.xch.vsense)"))
+
+
+# ---------------------------------------------------------------------------
 # quiet and wait
 # ---------------------------------------------------------------------------
 
