@@ -28,11 +28,22 @@
 * oxide: an lv pair of this length tunnels more through its gates than its
 * channel carries when hot.
 *
-* In start-up (settle high) ri is bypassed and rz goes in series with cf,
-* so each integrator becomes a gm-C stage with a zero near 1.9 krad/s. A
-* diode pair across rz lets large steps slew at the tail current. The
-* 400 nA tails slew cf at about 17 V/s. At ss, 1.08 V, 0 C they need
-* several tens of ms to settle, so the start-up sequence holds settle for
+* In start-up (settle high) ri is bypassed and rz goes in series with cf.
+* The integrator's amplifier has a DC gain of only 45 to 60, so its output
+* resistance ro is of the order of rz and the stage is a lag between
+* 1/((ro + rz) cf) and 1/(rz cf) rather than an integrator. rz is at least
+* ro, so that lag stays below the loop's crossing and the stage is nearly
+* flat at gm (ro || rz) above about 100 Hz. The loop then has one
+* integration (x on C2) at its crossing, which follows the active return
+* device's gm from 0.3 to 3.5 kHz over the range. The output node carries
+* only 0.25 pF, so its pole stays about five times above the highest
+* crossing. The source's device carries less current than the sink's, so
+* its rz is the longer. The clamp diodes across rz are long: diodes of
+* 4/0.5 um conducted about 85 nS each at the fast process and 70 C and
+* shunted rz, while 0.3/8 um conduct about 5 nS there. Without them, or
+* with thick-oxide diodes that barely conduct below 0.6 V, some
+* record-mode operating points were not found. cf follows the output
+* through rz within a few ms, and the start-up sequence holds settle for
 * 100 ms.
 
 .subckt gcr vdd vss x sense vref vcb ib settle
@@ -77,13 +88,17 @@ xpas  ds    rl      ts   ts   sg13_hv_pmos w=400u  l=1u      ; W/L 400 for headr
 xpbs  vas   vns     ts   ts   sg13_hv_pmos w=400u  l=1u      ; inverting input, matched to xpas
 xlas  ds    ds      vss  vss  sg13_lv_nmos w=4u    l=20u     ; mirror load, 80 um2 against flicker
 xlbs  vas   ds      vss  vss  sg13_lv_nmos w=4u    l=20u     ; matched to xlas
-xcdn  vas   vss     cap_cmim w=12.9u l=12.9u m=4            ; 1 pF, holds vas low while the supply ramps, sink off
+xcdn  vas   vss     cap_cmim w=12.9u l=12.9u m=1            ; 0.25 pF, holds vas low while the supply ramps, sink off; more lowers the stage's pole in start-up
 xcfs  cbs   vns     cap_cmim w=12.9u l=12.9u m=96           ; cf, 24 pF, so ri stays near 1e12 Ohm, bottom plate on vns
-xrzs  cbs   vas     vss  rhigh w=0.5u l=67u b=96             ; rz, 22 MOhm, zero near 1.9 krad/s
+xrzs  cbs   vas     vss  rhigh w=0.5u l=134u b=96            ; rz, 42 MOhm, above ro, zero near 160 Hz
 xzs   cbs   settleb vas  vss  sg13_lv_nmos w=0.3u  l=0.13u   ; shorts rz in normal operation
-xds1  cbs   cbs     vas  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz
-xds2  vas   vas     cbs  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz
-xbps  sense settleb vns  vref sg13_hv_pmos w=0.3u  l=0.45u   ; bypasses ri in start-up, well on vref so its junctions carry no bias
+xds1  cbs   cbs     vas  vss  sg13_lv_nmos w=0.3u  l=8u      ; clamp across rz, long so that it leaks about 5 nS at ff and 70 C
+xds2  vas   vas     cbs  vss  sg13_lv_nmos w=0.3u  l=8u      ; clamp across rz
+* The bypass switch's well sits on rl, where vns rests in normal operation,
+* so its junction on vns carries almost no bias. With the well on vref the
+* reverse current of a switch this wide moved pre_out by up to 70 mV
+* through ri when hot.
+xbps  sense settleb vns  rl   sg13_hv_pmos w=3u    l=0.45u   ; bypasses ri in start-up, wide for a Vsg of 0.54 V at ss, 1.08 V, 0 C
 
 * ---------------------------------------------------------------------------
 * Source integrator, balanced with vno at rh
@@ -92,13 +107,13 @@ xpao  do    rh      to   to   sg13_hv_pmos w=400u  l=1u      ; matched to xpas
 xpbo  vbo   vno     to   to   sg13_hv_pmos w=400u  l=1u      ; inverting input
 xlao  do    do      vss  vss  sg13_lv_nmos w=4u    l=20u     ; mirror load
 xlbo  vbo   do      vss  vss  sg13_lv_nmos w=4u    l=20u     ; matched to xlao
-xcup  vdd   vbo     cap_cmim w=12.9u l=12.9u m=4            ; 1 pF, takes vbo up with the supply ramp, source off
+xcup  vdd   vbo     cap_cmim w=12.9u l=12.9u m=1            ; 0.25 pF, takes vbo up with the supply ramp, source off
 xcfo  cbo   vno     cap_cmim w=12.9u l=12.9u m=96           ; cf, 24 pF, bottom plate on vno
-xrzo  cbo   vbo     vss  rhigh w=0.5u l=67u b=96             ; rz, 22 MOhm
+xrzo  cbo   vbo     vss  rhigh w=0.5u l=201u b=96            ; rz, 63 MOhm, for the source's lower gm at fast_hot, zero near 105 Hz
 xzo   cbo   settleb vbo  vss  sg13_lv_nmos w=0.3u  l=0.13u   ; shorts rz in normal operation
-xdo1  cbo   cbo     vbo  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz
-xdo2  vbo   vbo     cbo  vss  sg13_lv_nmos w=4u    l=0.5u    ; clamp across rz
-xbpo  sense settleb vno  vref sg13_hv_pmos w=0.3u  l=0.45u   ; bypasses ri in start-up
+xdo1  cbo   cbo     vbo  vss  sg13_lv_nmos w=0.3u  l=8u      ; clamp across rz
+xdo2  vbo   vbo     cbo  vss  sg13_lv_nmos w=0.3u  l=8u      ; clamp across rz
+xbpo  sense settleb vno  rh   sg13_hv_pmos w=3u    l=0.45u   ; bypasses ri in start-up, well on rh
 
 * ---------------------------------------------------------------------------
 * Return devices

@@ -127,15 +127,17 @@ yet met over this range is listed in the section "What is not met yet".
 5. Start-up sequence
 ====================
 
-The preamplifier's gate-current return is a slow loop. While settle is
-high its integrators run as fast gm-C stages and slew to the return
-current at about 17 V/s, at the same supply current as in record mode. At
-the slow process they need several tens of milliseconds to settle, and a
-release before they have settled leaves the return a step that it
-recovers from only over seconds (row startup missed at slow_cold with
-20 ms of settle, met with 100 ms). chanctl holds settle high while rst_n
-is low and drops it at the first rising clock edge after rst_n rises, so
-the tester sets the settle time by the length of the reset.
+The preamplifier's gate-current return is a slow loop in record mode.
+While settle is high, its integrators' input resistors are bypassed and
+each integrator drives its return device as an amplifier with a gain of
+about 20 to 60, at the same supply current as in record mode. The return
+then finds its current within milliseconds, with a loop margin of at
+least 55 deg over the whole operating range (Section 6). A release
+before it has settled leaves the return a step that it recovers from
+only over seconds, so the sequence below holds settle for 100 ms. chanctl
+holds settle high while rst_n is low and drops it at the first rising
+clock edge after rst_n rises, so the tester sets the settle time by the
+length of the reset.
 
 1. Raise vdd, vref and ibias together (the verified ramp is 1 ms), with
    rst_n low.

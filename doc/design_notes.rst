@@ -1005,3 +1005,93 @@ the logic went uncaught for that reason: the guard counter not cleared by
 reset, and the guard's end not blocked by a load in the same cycle.
 Neither changes an output, because every use of the counter follows a
 load that restarts it.
+
+21. The return in start-up
+==========================
+
+With settle high, ri is bypassed and rz sits in series with cf, so each
+integrator of the return becomes an amplifier that drives its return
+device directly. The loop was judged only through the start-up time
+until pm_ret_settle opened it in this mode, at the sense input by double
+injection from 0.01 Hz to 1 MHz, after a power-on with settle held high
+through the operating point. The table gives its margin and crossing
+from ``signoff sim`` of that bench (2026-12-26), on the return as it
+stood and on the return as now built.
+
+==================  ========  =========  ========  =========
+Condition           Before               After
+                    (deg)     (Hz)       (deg)     (Hz)
+==================  ========  =========  ========  =========
+fast_hot            14.1      329        63.1      448
+slow_cold           20.5      71         73.5      366
+slow                34.4      209        77.4      665
+tt                  61.9      708        74.6      1808
+fast                63.0      1103       72.8      2301
+ff, 1.08 V, 70 C    11.1      534        67.1      870
+tt, 1.32 V, 70 C    31.0      424        75.3      820
+tt, 1.2 V, 70 C     32.0      455        76.1      999
+ss, 1.32 V, 70 C    49.4      349        77.7      729
+tt, 1.08 V, 0 C     50.3      372        76.3      1673
+ss, 1.32 V, 0 C     60.3      381        75.6      1354
+ff, 1.08 V, 0 C     65.2      1270       69.0      3411
+tt, 1.2 V, 0 C      66.0      752        72.0      2240
+==================  ========  =========  ========  =========
+
+Operating points and AC transfers of hand-run copies of those decks at
+tt, fast_hot, slow_cold and ff, 1.08 V, 70 C showed three causes:
+
+* The integrator's amplifier has a DC gain of about 60 and an output
+  resistance near 50 MOhm (at tt the mirror's 17.8 nS dominates), against
+  rz of 21 MOhm. The stage was therefore a lag from about 90 Hz to 300 Hz,
+  its gain falling from 63 towards gm (ro || rz), about 19, right where
+  the slow and hot conditions cross.
+* The lv clamp diodes across rz conducted 84 nS each at fast_hot and
+  133 nS at ff, 1.08 V, 70 C, so cf's plate followed the output up to
+  300 Hz and the stage integrated up to several kHz.
+* The bypass switches (hv PMOS 0.3/0.45 um, gate at 0 V, source near
+  vref) conducted 10.5 nS at slow_cold, against the 2 MOhm that cf and
+  rz present at vns through the stage's gain. vns followed sense at 0.66
+  of its amplitude at 1 Hz and 0.09 at 10 Hz. At tt (0.85 uS) it followed
+  at half amplitude above 300 Hz.
+
+Attempts, each on copies of the signoff-written decks with only gcr
+replaced, at the 13 conditions of the table:
+
+1. Clamps removed: 37.7 deg at fast_hot and 50.8 at ff, 1.08 V, 70 C;
+   slow_cold unchanged at 20.5.
+2. Bypass switches 30 times wider: slow_cold 58.4, fast_hot 14.7.
+3. Both, and the 1 pF capacitors on the integrator outputs cut to
+   0.25 pF: 39.2 at fast_hot and 54.9 at ff, 1.08 V, 70 C, the rest 59.1
+   to 74.5 deg. The lag remained.
+4. Also rz doubled to 42 MOhm: 62.7 (fast_hot) to 77.9 deg. Tripled,
+   fast_hot rose to 73.0 deg but ff, 1.08 V, 0 C fell to 51.1 deg with
+   its crossing at 4.5 kHz. With the 1 pF capacitors kept and rz
+   doubled, ff, 1.08 V, 0 C read 59.9 deg.
+5. The sink's rz at 42 MOhm and the source's at 63 MOhm, since the
+   source carries less current and has the lower gm: 67.3 to 77.9 deg,
+   and with bypass switches of 3 um, ten times the old width, 69.3 to
+   77.9 deg.
+
+Two failures then appeared in record mode:
+
+* The 3 um bypass switch, its well on vref, leaked into vns when hot. In
+  the noise deck pre_out sat at -66.8 mV at tt, 70 C, and at ff, 1.08 V,
+  70 C no operating point was found (-107.6 mV). At 1 um the offsets
+  were -42.0 and -49.5 mV, at 0.3 um -35.6 and -38.3 mV, the same as the
+  old return. A single 3 um device at ff and 70 C with its drain 10 mV
+  below its well draws about 2 fA, against the 65 fA that ri carries.
+  With the switch's well on rl (rh for the source's switch), where vns
+  rests, the offsets were -37.0 and -41.1 mV.
+* With no clamp across rz, pm_ret's record-mode operating points were
+  not found: with 3 um bypass switches at fast_hot (vc = 0 V) and at tt
+  (vc = 0.3 V), with 1 um at tt and fast_hot, and with 0.3 um at tt. With
+  the old return and only its clamps removed, the typical point had not
+  converged after 11 minutes when the run was stopped. Each
+  of the other changes alone converged. Thick-oxide diodes of 1/1 um,
+  which conduct under 2 pS at ff and 70 C but only nanoamperes at
+  0.5 V, restored the points at tt and fast_hot but lost the one at
+  slow_cold. lv diodes of 0.3/8 um, which conduct about 5 nS each at ff
+  and 70 C against 86 nS for the old 4/0.5 um, found the points at tt,
+  fast_hot and slow_cold and are built. They cost the source's loop
+  about 9 deg at fast_hot (63.1 in place of 72.5 deg in the hand-run
+  copies).
