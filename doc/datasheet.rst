@@ -165,7 +165,7 @@ driving settle, up to the load of test mode.
 ==================
 
 The figures come from the sign-off run of ``bash .ci/run`` on a fresh
-clone on 2026-12-25 (started 15:24, 24 minutes), at 1 kHz with 1 mV in,
+clone on 2026-12-26 (started 03:53, 17 minutes), at 1 kHz with 1 mV in,
 vc at 0 V (the lowest setting) and the gain pin low unless a row says
 otherwise. Every transistor figure is simulated with the drawn core
 extracted and the other blocks as schematics with estimated wire loads;
@@ -181,20 +181,21 @@ Parameter                              Limit         tt      slow    fast    slo
 =====================================  ============  ======  ======  ======  =========  ========
 Midband gain (dB)                      39 to 41      39.32   39.22   39.39   39.27      39.34
 Midband gain, gain high (dB)           45 to 47      45.35   45.25   45.42   45.30      45.36
-Input-referred noise, 10 Hz-10 kHz     at most 8     6.61    6.85    7.78    5.66       9.73*
+Input-referred noise, 10 Hz-10 kHz     at most 8     6.62    6.85    7.78    5.66       9.73*
 (uV rms)
-Low cut-off, vc = 0 V (Hz)             at most 5     2.46    1.74    2.41    1.99       0.95
-Low cut-off, vc = 0.3 V (Hz)           at least 200  290     228     359     273        322
-High cut-off, gain low (kHz)           at least 7    78      61      96      86         80
-High cut-off, gain high (kHz)          at least 7    78      58      96      60         80
+Low cut-off, vc = 0 V (Hz)             at most 5     2.46    1.74    2.41    1.99       0.94
+Low cut-off, vc = 0.3 V (Hz)           at least 200  290     229     358     272        321
+High cut-off, gain low (kHz)           at least 7    78      61      95      86         80
+High cut-off, gain high (kHz)          at least 7    78      58      95      60         80
 Peaking over midband (dB)              at most 1     0.01    0.01    0.01    0.01       0.00
-Test step error, with chanctl (%)      within 3      -1.49   -1.47   -1.70   -1.32      -1.51
+Test step error, with chanctl (%)      within 3      -1.45   -1.44   -1.67   -1.43      -1.39
 iso after the record load (mV)         at most 100   0.00    0.00    0.00    0.00       0.00
-Return loop margin, worse end (deg)    at least 55   84.3    86.9    86.0    74.9       84.2
+Return margin, settle low (deg)        at least 55   84.2    86.9    86.0    74.9       84.5
+Return margin, settle high (deg)       at least 55   74.6    77.4    72.8    73.5       63.1
 Supply power, bias included (uW)       at most 35    20.4
 Transient gain, gain low (dB)          39 to 41      39.35   39.23   39.39   39.27      39.40
 Transient gain, gain high (dB)         45 to 47      45.38   45.25   45.42   45.30      45.40
-Start-up to within 50 mV (ms)          at most 1000  6.0     13.4    0.96    13.6       1850*
+Start-up to within 50 mV (ms)          at most 1000  1.99    0.46    0.94    6.32       1850*
 =====================================  ============  ======  ======  ======  =========  ========
 
 The channel model (orpfe/model.py) is compared with the transistors at
@@ -206,12 +207,12 @@ AC runs in the same bench.
 =====================================  ============  ======  ======  ======  =========  ========
 Parameter                              Limit         tt      slow    fast    slow_cold  fast_hot
 =====================================  ============  ======  ======  ======  =========  ========
-Noise, model (uV rms)                                6.61    6.83    7.76    5.72       9.61
-Noise, transistors (uV rms)                          6.61    6.85    7.78    5.66       9.73
-Model noise error (%)                  within 15     -0.03   -0.27   -0.31   1.09       -1.17
+Noise, model (uV rms)                                6.61    6.83    7.76    5.73       9.62
+Noise, transistors (uV rms)                          6.62    6.85    7.78    5.66       9.73
+Model noise error (%)                  within 15     -0.07   -0.27   -0.31   1.10       -1.15
 Midband gain, model (dB)                             39.32   39.22   39.39   39.28      39.34
-Low cut-off, vc = 0 V, model (Hz)                    2.46    1.74    2.42    2.03       0.94
-High cut-off, model (kHz)                            77.5    59.6    96.2    82.6       83.7
+Low cut-off, vc = 0 V, model (Hz)                    2.45    1.74    2.42    2.03       0.93
+High cut-off, model (kHz)                            77.4    59.5    96.0    82.4       83.5
 =====================================  ============  ======  ======  ======  =========  ========
 
 The channel logic is judged at one corner for its simulation and at the
@@ -237,21 +238,25 @@ Parameter                              Limit         ff, 1.08 V,        tt, 70 C
 =====================================  ============  =================  =========
 Midband gain (dB)                      39 to 41      39.31              39.28
 Input-referred noise (uV rms)          at most 8     9.57*              7.59
-Low cut-off, vc = 0 V (Hz)             at most 5     0.90
+Low cut-off, vc = 0 V (Hz)             at most 5     0.89
 Low cut-off, vc = 0.3 V (Hz)           at least 200  297
 High cut-off, gain low (kHz)           at least 7    75                 73
 Peaking over midband (dB)              at most 1     0.01               0.01
-Return loop margin, worse end (deg)    at least 55   83.9               87.7
+Return margin, settle low (deg)        at least 55   84.0               87.8
+Return margin, settle high (deg)       at least 55   67.1
 =====================================  ============  =================  =========
 
-At vc = 0.3 V the feedback pair carries the net current inside the
-return's band at every corner, both integrators rest and the loop gain
-stays below one, so the margin in the table is the low end's. The
-preamplifier's own loop margin is 122.4 to 131.5 deg at tt, slow, fast
-and slow_cold and 95.9 deg at fast_hot. The mismatch rows (30 samples at
-each corner, every one with its operating point) gave pre_out offsets of
--33.9 to -23.6 mV at tt, slow, fast and slow_cold and +13.2 to +18.6 mV
-at fast_hot, and gains of 39.19 to 39.40 dB.
+The return's margin with settle low is the worse of the two ends of the
+vc range. At vc = 0.3 V the feedback pair carries the net current inside
+the return's band at every corner, both integrators rest and the loop
+gain stays below one, so that margin is the low end's. With settle high
+(start-up, Section 5) the margin is taken at vc = 0 V, and it is 75.3 deg
+at tt, 1.32 V, 70 C. The preamplifier's own loop margin is 122.3 to
+131.7 deg at tt, slow, fast and slow_cold and 95.9 deg at fast_hot. The
+mismatch rows (30 samples at each corner, every one with its operating
+point) gave pre_out offsets of -34.2 to -23.6 mV at tt, slow, fast and
+slow_cold and +7.2 to +14.7 mV at fast_hot, and gains of 39.19 to
+39.40 dB.
 
 The gain and the input-referred noise density at tt are drawn below from
 the same run by tools/plots.py.
@@ -445,8 +450,8 @@ attempts.
   device's x-side fingers tunnel to their drains and sources.
 * Start-up at fast_hot: after settle falls the bus rises to +67.7 mV and
   stays out of the 50 mV band for the rest of the 1.85 s run.
-* The bus drifts by 82 to 253 mV over 2 s at rest in the transient
-  (row quiet), against 1 mV, and at slow_cold that run stops at 1.96 s
+* The bus drifts by 81 to 259 mV over 2 s at rest in the transient
+  (row quiet), against 1 mV, and at slow_cold that run stops at 0.68 s
   with a time step too small.
 * After a change of vc a resting integrator of the return wakes slowly;
   hold rst_n low for 100 ms after a change of vc (Section 5).

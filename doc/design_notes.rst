@@ -1090,8 +1090,30 @@ Two failures then appeared in record mode:
   of the other changes alone converged. Thick-oxide diodes of 1/1 um,
   which conduct under 2 pS at ff and 70 C but only nanoamperes at
   0.5 V, restored the points at tt and fast_hot but lost the one at
-  slow_cold. lv diodes of 0.3/8 um, which conduct about 5 nS each at ff
+  slow_cold, and at tt, 70 C that point was still in source stepping
+  after 25 minutes when the run was stopped. lv diodes of 0.3/8 um, which conduct about 5 nS each at ff
   and 70 C against 86 nS for the old 4/0.5 um, found the points at tt,
   fast_hot and slow_cold and are built. They cost the source's loop
   about 9 deg at fast_hot (63.1 in place of 72.5 deg in the hand-run
   copies).
+
+The CI run of 2026-12-26 03:53 (17 minutes) read pm_ret_settle at 63.1
+to 77.4 deg at the corners and crossings, and the record-mode margin at
+74.9 to 87.8 deg as before. The figures that the change had to keep:
+
+=================================  ===================  ==================
+Row                                Before (2026-12-25   After (2026-12-26
+                                   15:24)               03:53)
+=================================  ===================  ==================
+noise at fast_hot                  9.73 uV              9.73 uV
+noise at ff, 1.08 V, 70 C          9.57 uV              9.57 uV
+startup at fast_hot                1850 ms              1850 ms
+startup at tt, slow, fast,         6.0, 13.4, 0.96,     1.99, 0.46, 0.94,
+slow_cold                          13.6 ms              6.32 ms
+=================================  ===================  ==================
+
+Both noise rows and start-up at fast_hot stay missed, for the causes of
+Sections 16 and 17. In the same run one of the 30 fl50 samples at tt
+found no operating point at 0.0875 V from the power-on at 0 V. The fl50
+deck now powers up at its own setting, as fl does at 0.3 V, and all 30
+samples then converged (``signoff sim``, fl_spread 0.068).

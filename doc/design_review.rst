@@ -246,8 +246,8 @@ otherwise.
        which gives the gm of a 15 MOhm zero at a tenth of the area.
      - Schematic runs with ideal rz: 5 MOhm rang by 10 mV, 15 MOhm settled
        cleanly at all four corners; with the built rz, vg settles in 2 to
-       10 ms (design notes, Section 13). A settle-mode loop-gain bench is
-       not built (listed).
+       10 ms (design notes, Section 13). The settle-mode loop is judged
+       by pm_ret_settle (Section 9).
    * - 9
      - Reviewer: at vc = 0 V the control's 1-unit device has under 120 mV
        of headroom at ff and 70 C, and lv leakage there is comparable to
@@ -374,8 +374,8 @@ pseudo-resistors of lv devices, cf of 6 pF). Each has a run.
      - The settle-mode loop's lead is capped by cf against the 1 pF on
        the integrator output, 44 deg at most.
      - serious
-     - cf is now 24 pF against the same 1 pF, a spread of 18 between the
-       zero and the pole.
+     - cf is 24 pF against 0.25 pF on the integrator's output, and rz is
+       at least the amplifier's output resistance (Section 9).
      - startup in the CI run of 2026-12-25 02:41: 2.2 ms at tt, 1.1 ms at fast, 845 ms at
        slow_cold, and missed at slow and fast_hot, where the bus leaves the
        band after release and stays out (Section 6). At the end of settle
@@ -533,3 +533,23 @@ as follows.
 
 The C2 fault is drawn with two units, not four: four C2 units left the
 layout script too few places in its array (design notes, Section 18).
+
+9. The return in start-up
+=========================
+
+A loop bench with settle held high (pm_ret_settle) found the fault below
+in a case the reviews had argued only through the start-up time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - Settle mode
+     - Return loop 11 to 34 deg when hot or slow.
+     - rz above the amplifier's ro, 0.25 pF outputs, wider bypass
+       switches, long clamps.
+     - pm_ret_settle: 63.1 to 77.4 deg, CI run of 2026-12-26 03:53.

@@ -41,41 +41,42 @@ The channel logic, chanctl (rtl/chanctl.sv), drives iso, inj_en, gain, en and se
 
 ## 2. Results
 
-The table gives the figures of the last whole sign-off run of the channel, made by `bash .ci/run` on a fresh clone with an empty HOME (2026-12-25, started 15:24, 24 minutes on an idle machine; exit 0, pre_core SIGNOFF PASS, orpfe SIGNOFF OPEN with every failure pending, and the four planted faults caught), with the drawn core extracted in every transistor row. The columns are the five sign-off corners and the two crossings where the return once failed: the fast process at 1.08 V, vref 0.54 V and 70 C, and the typical process at 1.2 V and 70 C. The model row compares the channel model with the transistors at the same corner; the logic rows come from RTL simulation in Icarus and from the stock flow's routed block at its slow and fast corners. Rows not met everywhere stand in signoff/pending with their reasons; "no value" marks a run that ended without a figure.
+The table gives the figures of the last whole sign-off run of the channel, made by `bash .ci/run` on a fresh clone with an empty HOME (2026-12-26, started 03:53, 17 minutes; exit 0, pre_core SIGNOFF PASS, orpfe SIGNOFF OPEN with every failure pending, and the four planted faults caught), with the drawn core extracted in every transistor row. The columns are the five sign-off corners and the two crossings where the return once failed: the fast process at 1.08 V, vref 0.54 V and 70 C, and the typical process at 1.2 V and 70 C. The model row compares the channel model with the transistors at the same corner; the logic rows come from RTL simulation in Icarus and from the stock flow's routed block at its slow and fast corners. Rows not met everywhere stand in signoff/pending with their reasons; "no value" marks a run that ended without a figure.
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot | ff, 1.08 V, 70 C | tt, 70 C |
 |---|---|---|---|---|---|---|---|---|
 | gain | 39 to 41 dB | 39.32 | 39.22 | 39.39 | 39.27 | 39.34 | 39.31 | 39.28 |
 | gain_high | 45 to 47 dB | 45.35 | 45.25 | 45.42 | 45.30 | 45.36 | 45.33 | 45.31 |
-| noise | at most 8 uV | 6.61 | 6.85 | 7.78 | 5.66 | 9.73 (missed) | 9.57 (missed) | 7.59 |
-| fl_lowest (vc = 0 V) | at most 5 Hz | 2.46 | 1.74 | 2.41 | 1.99 | 0.95 | 0.90 | |
-| fl_highest (vc = 0.3 V) | at least 200 Hz | 290 | 228 | 359 | 273 | 322 | 297 | |
-| fh | at least 7 kHz | 78.0 k | 60.9 k | 95.6 k | 86.5 k | 79.6 k | 75.1 k | 73.3 k |
-| fh_high | at least 7 kHz | 77.7 k | 58.0 k | 95.5 k | 59.9 k | 79.5 k | | |
+| noise | at most 8 uV | 6.62 | 6.85 | 7.78 | 5.66 | 9.73 (missed) | 9.57 (missed) | 7.59 |
+| fl_lowest (vc = 0 V) | at most 5 Hz | 2.46 | 1.74 | 2.41 | 1.99 | 0.94 | 0.89 | |
+| fl_highest (vc = 0.3 V) | at least 200 Hz | 290 | 229 | 358 | 272 | 321 | 297 | |
+| fh | at least 7 kHz | 77.9 k | 60.8 k | 95.5 k | 86.3 k | 79.6 k | 75.3 k | 73.2 k |
+| fh_high | at least 7 kHz | 77.6 k | 57.9 k | 95.4 k | 59.8 k | 79.6 k | | |
 | peaking | at most 1 dB | 0.010 | 0.011 | 0.011 | 0.009 | 0.000 | 0.010 | 0.012 |
-| test_step, with chanctl | within 3 % | -1.49 | -1.47 | -1.70 | -1.32 | -1.51 | | |
+| test_step, with chanctl | within 3 % | -1.45 | -1.44 | -1.67 | -1.43 | -1.39 | | |
 | test_iso_released | at most 0.1 V | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | | |
-| pm_preamp | at least 55 deg | 124.7 | 127.7 | 122.4 | 131.5 | 95.9 | | |
+| pm_preamp | at least 55 deg | 124.6 | 127.7 | 122.3 | 131.7 | 95.9 | | |
 | pm_stage2 | at least 55 deg | 83.9 | 84.8 | 81.4 | 85.7 | 82.4 | | |
 | pm_buffer | at least 55 deg | 78.2 | 80.4 | 73.4 | 87.1 | 68.6 | | |
-| pm_return, worse end | at least 55 deg | 84.3 | 86.9 | 86.0 | 74.9 | 84.2 | 83.9 | 87.7 |
+| pm_return, settle low, worse end | at least 55 deg | 84.2 | 86.9 | 86.0 | 74.9 | 84.5 | 84.0 | 87.8 |
+| pm_return_settle, settle high | at least 55 deg | 74.6 | 77.4 | 72.8 | 73.5 | 63.1 | 67.1 | |
 | power | at most 35 uW | 20.4 | | | | | | |
 | function_tt, function | 39 to 41 dB | 39.35 | 39.23 | 39.39 | 39.27 | 39.40 | | |
 | function_high | 45 to 47 dB | 45.38 | 45.25 | 45.42 | 45.30 | 45.40 | | |
-| startup | at most 1000 ms | 6.0 | 13.4 | 0.96 | 13.6 | 1850 (missed) | | |
-| offset_mismatch, 30 samples | within 50 mV | -31.1 to -24.9 | -33.9 to -27.7 | -30.1 to -23.6 | -32.9 to -25.9 | 13.2 to 18.6 | | |
+| startup | at most 1000 ms | 1.99 | 0.46 | 0.94 | 6.32 | 1850 (missed) | | |
+| offset_mismatch, 30 samples | within 50 mV | -31.1 to -24.9 | -34.2 to -27.8 | -30.1 to -23.6 | -32.9 to -25.9 | 7.2 to 14.7 | | |
 | gain_mismatch, 30 samples | 39 to 41 dB | 39.30 to 39.33 | 39.20 to 39.24 | 39.37 to 39.40 | 39.25 to 39.30 | 39.19 to 39.35 | | |
 | fl_spread (stretch) | at most 0.10 | 0.068, 30 samples | | | | | | |
 | test_step_wait | within 3 % | -1.57 | -1.49 | -1.64 | -1.42 | -1.63 | | |
-| model_noise | within 15 % | -0.03 | -0.27 | -0.31 | 1.09 | -1.17 | | |
+| model_noise | within 15 % | -0.07 | -0.27 | -0.31 | 1.10 | -1.15 | | |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | | | |
 | logic_setup, logic_hold (slow and fast Liberty) | at least 0 ns | 38.94, 0.135 | | | | | | |
 | logic_route | 0 violations | 0 | | | | | | |
-| quiet | at most 1 mV | 132.5 (missed) | 81.8 (missed) | 163.9 (missed) | no value (missed) | 252.8 (missed) | | |
+| quiet | at most 1 mV | 135.6 (missed) | 81.2 (missed) | 216.1 (missed) | no value (missed) | 258.6 (missed) | | |
 
-At vc = 0.3 V the feedback pair carries the net current inside the return's band at every corner and crossing, both integrators rest and the loop gain stays below one, so the low end is the worse one. The quiet run at slow_cold stopped at 1.96 s with a time step too small.
+At vc = 0.3 V the feedback pair carries the net current inside the return's band at every corner and crossing, both integrators rest and the loop gain stays below one, so the low end is the worse one. The return's margin with settle high is 75.3 deg at tt, 1.32 V, 70 C (row pm_return_settle_hot). The quiet run at slow_cold stopped at 0.68 s with a time step too small.
 
-The return of the input device's gate current has a sink and a source, each behind its own integrator, with current-defined input pseudo-resistors whose resistance follows the feedback pair's over vc and temperature (design notes, Section 15). The band between the integrators is now 15 to 18 mV a side, set by rppd, wide enough that a resting integrator's output saturates, and the power-on run that gives every deck its operating point holds settle for 95 ms; with both, every corner, crossing and mismatch sample finds its operating point (design notes, Section 17). Its margin holds at 74.9 to 87.7 degrees, and the response peaks by at most 0.012 dB. What it does not yet do: at fast_hot, after settle falls, the bus leaves the 50 mV band for the rest of the run, because the integrators' input resistors carry only femtoamperes at the lowest setting when hot and the return recovers from a fraction of a picoampere of imbalance at release only over seconds (design notes, Section 17). The noise at fast_hot is 9.73 uV, most of it the tunnelling shot noise of the input device's x-side fingers (design notes, Section 16). The drawn core alone passes DRC, LVS and core_gain (its sign-off in the same run: SIGNOFF PASS).
+The return of the input device's gate current has a sink and a source, each behind its own integrator, with current-defined input pseudo-resistors whose resistance follows the feedback pair's over vc and temperature (design notes, Section 15). The band between the integrators is now 15 to 18 mV a side, set by rppd, wide enough that a resting integrator's output saturates, and the power-on run that gives every deck its operating point holds settle for 95 ms; with both, every corner, crossing and mismatch sample finds its operating point (design notes, Section 17). Its margin in record mode holds at 74.9 to 87.8 degrees, and the response peaks by at most 0.012 dB. While settle is high, the integrators' input resistors are bypassed and each integrator drives its return device as an amplifier whose resistor in series with cf (rz, 42 and 63 MOhm) is at least its own output resistance, so the loop has one integration at its crossing; its margin is 63.1 to 77.4 degrees at the corners and crossings, and the return settles within 0.46 to 6.3 ms of power-on at every corner but fast_hot (design notes, Section 21). What it does not yet do: at fast_hot, after settle falls, the bus leaves the 50 mV band for the rest of the run, because the integrators' input resistors carry only femtoamperes at the lowest setting when hot and the return recovers from a fraction of a picoampere of imbalance at release only over seconds (design notes, Section 17). The noise at fast_hot is 9.73 uV, most of it the tunnelling shot noise of the input device's x-side fingers (design notes, Section 16). The drawn core alone passes DRC, LVS and core_gain (its sign-off in the same run: SIGNOFF PASS).
 
 The channel model (orpfe/model.py) takes its parameters from block runs of the core, the pseudo-resistor, the return, stage two with the buffer and the injector at each corner, and its integrated noise lies within 1.2 % of the transistors' at every corner. Records too long for CI (the model's noise spectrum, the low cut-off against vc and the distortion of 1 mV near the low cut-off, at each corner) are made by `make records` into doc/records, each naming its run. The test mode runs as the tester applies it: chanctl in Icarus under ngspice's d_cosim drives the five control pins through the kit's buffers from power-on through reset, the load of test mode, the pulse, the load of record mode and the clock stopped 10 cycles later (bench step).
 
