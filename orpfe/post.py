@@ -77,8 +77,8 @@ def post_return(path):
 def post_return_settle(path):
     """Return loop with settle high, vc = 0: one double injection at sense.
 
-    In start-up one integrator is always a gm-C stage in the loop, so an
-    idle loop is an error here, not a pass.
+    In start-up one integrator always drives its return device, so an idle
+    loop is an error here, not a pass.
     """
     return post_pm(path, RETURN_VECTORS["lo"])
 
