@@ -165,7 +165,7 @@ driving settle, up to the load of test mode.
 ==================
 
 The figures come from the sign-off run of ``bash .ci/run`` on a fresh
-clone on 2026-12-26 (started 03:53, 17 minutes), at 1 kHz with 1 mV in,
+clone on 2026-12-26 (started 04:18, 18 minutes), at 1 kHz with 1 mV in,
 vc at 0 V (the lowest setting) and the gain pin low unless a row says
 otherwise. Every transistor figure is simulated with the drawn core
 extracted and the other blocks as schematics with estimated wire loads;

@@ -1116,4 +1116,6 @@ Both noise rows and start-up at fast_hot stay missed, for the causes of
 Sections 16 and 17. In the same run one of the 30 fl50 samples at tt
 found no operating point at 0.0875 V from the power-on at 0 V. The fl50
 deck now powers up at its own setting, as fl does at 0.3 V, and all 30
-samples then converged (``signoff sim``, fl_spread 0.068).
+samples then converged (``signoff sim``, fl_spread 0.068). The CI run of
+2026-12-26 04:18 (18 minutes), with that change, repeated every other
+figure of the run of 03:53 and read fl_spread 0.068 from 30 samples.

@@ -552,4 +552,4 @@ in a case the reviews had argued only through the start-up time.
      - Return loop 11 to 34 deg when hot or slow.
      - rz above the amplifier's ro, 0.25 pF outputs, wider bypass
        switches, long clamps.
-     - pm_ret_settle: 63.1 to 77.4 deg, CI run of 2026-12-26 03:53.
+     - pm_ret_settle: 63.1 to 77.4 deg, CI run of 2026-12-26 04:18.

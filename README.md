@@ -41,7 +41,7 @@ The channel logic, chanctl (rtl/chanctl.sv), drives iso, inj_en, gain, en and se
 
 ## 2. Results
 
-The table gives the figures of the last whole sign-off run of the channel, made by `bash .ci/run` on a fresh clone with an empty HOME (2026-12-26, started 03:53, 17 minutes; exit 0, pre_core SIGNOFF PASS, orpfe SIGNOFF OPEN with every failure pending, and the four planted faults caught), with the drawn core extracted in every transistor row. The columns are the five sign-off corners and the two crossings where the return once failed: the fast process at 1.08 V, vref 0.54 V and 70 C, and the typical process at 1.2 V and 70 C. The model row compares the channel model with the transistors at the same corner; the logic rows come from RTL simulation in Icarus and from the stock flow's routed block at its slow and fast corners. Rows not met everywhere stand in signoff/pending with their reasons; "no value" marks a run that ended without a figure.
+The table gives the figures of the last whole sign-off run of the channel, made by `bash .ci/run` on a fresh clone with an empty HOME (2026-12-26, started 04:18, 18 minutes; exit 0, pre_core SIGNOFF PASS, orpfe SIGNOFF OPEN with every failure pending, and the four planted faults caught), with the drawn core extracted in every transistor row. The columns are the five sign-off corners and the two crossings where the return once failed: the fast process at 1.08 V, vref 0.54 V and 70 C, and the typical process at 1.2 V and 70 C. The model row compares the channel model with the transistors at the same corner; the logic rows come from RTL simulation in Icarus and from the stock flow's routed block at its slow and fast corners. Rows not met everywhere stand in signoff/pending with their reasons; "no value" marks a run that ended without a figure.
 
 | Row | Limit | tt | slow | fast | slow_cold | fast_hot | ff, 1.08 V, 70 C | tt, 70 C |
 |---|---|---|---|---|---|---|---|---|
