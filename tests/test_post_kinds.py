@@ -546,6 +546,15 @@ def test_return_settle_missing_vector(tmp_path):
         post.post_return_settle(settle_file(tmp_path, CLEAN, drop="ac2.i(v.xch.vsense)"))
 
 
+def test_return_settle_garbled(tmp_path):
+    path = Path(settle_file(tmp_path, LAGGED))
+    lines = path.read_text().splitlines()
+    lines[80] = " ".join(lines[80].split()[:-2])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WrdataError):
+        post.post_return_settle(str(path))
+
+
 # ---------------------------------------------------------------------------
 # quiet and wait
 # ---------------------------------------------------------------------------
