@@ -4,9 +4,10 @@ pm_ret_settle gate-current return loop gain in start-up, settle held high
 * ---------------------------------------------------------------------------
 * The loop of pm_ret, opened at the same place by double injection, with
 * settle held high from power-on through the operating point. In start-up
-* ri is bypassed and rz sits in series with cf, so each integrator is a
-* gm-C stage and the loop crosses at hundreds of Hz. The sweep runs far
-* past that, up to the preamplifier's own closed-loop poles.
+* ri is bypassed and rz sits in series with cf, so each integrator drives
+* its return device as an amplifier and the loop crosses at 0.3 to 3.5 kHz.
+* The sweep runs far past that, up to the preamplifier's own closed-loop
+* poles.
 .include circuits/pre_core.sp
 .include circuits/stage2.sp
 .include benches/channel_open.inc

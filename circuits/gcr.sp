@@ -113,7 +113,7 @@ xrzo  cbo   vbo     vss  rhigh w=0.5u l=201u b=96            ; rz, 63 MOhm, for 
 xzo   cbo   settleb vbo  vss  sg13_lv_nmos w=0.3u  l=0.13u   ; shorts rz in normal operation
 xdo1  cbo   cbo     vbo  vss  sg13_lv_nmos w=0.3u  l=8u      ; clamp across rz
 xdo2  vbo   vbo     cbo  vss  sg13_lv_nmos w=0.3u  l=8u      ; clamp across rz
-xbpo  sense settleb vno  rh   sg13_hv_pmos w=3u    l=0.45u   ; bypasses ri in start-up, well on rh
+xbpo  sense settleb vno  rh   sg13_hv_pmos w=3u    l=0.45u   ; matched to xbps, well on rh
 
 * ---------------------------------------------------------------------------
 * Return devices
