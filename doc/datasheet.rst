@@ -268,15 +268,18 @@ the same run by tools/plots.py.
 7. Control range
 ================
 
-One vc range, 0 to 0.3 V, serves every corner. The low cut-off follows
-from a replica of one pseudo-resistor half held at a reference current
-that vc steers, so it does not depend on the thresholds. The channel
-benches read 1.74 to 2.46 Hz at vc = 0 V and 228 to 359 Hz at 0.3 V at
-the five corners (Section 6). Between the ends the table and the figure
-give the channel model's low cut-off, from block runs at each setting of
-vc (make records, 2026-12-25 from 14:34, doc/records). At fast_hot and
-vc = 0.2 V the model's fit of the return failed and the record holds no
-value there.
+One vc range, 0 to 0.3 V, serves every corner. These figures hold with
+the gain pin low. With the gain pin high, stage two's shelf element sets
+the low cut-off when warm, and at vc = 0 V it lies above 5 Hz on the
+fast process from room temperature up and on the typical process at 70
+C. The low cut-off follows from a replica of one pseudo-resistor half
+held at a reference current that vc steers, so it does not depend on the
+thresholds. The channel benches read 1.74 to 2.46 Hz at vc = 0 V and 228
+to 359 Hz at 0.3 V at the five corners (Section 6). Between the ends the
+table and the figure give the channel model's low cut-off, from block
+runs at each setting of vc (make records, 2026-12-25 from 14:34,
+doc/records). At fast_hot and vc = 0.2 V the model's fit of the return
+failed and the record holds no value there.
 
 ========  ======  ======  ======  =========  ========
 vc (V)    tt      slow    fast    slow_cold  fast_hot
@@ -447,7 +450,9 @@ attempts.
 
 * Noise at fast_hot, 9.73 uV, and at ff, 1.08 V, 70 C, 9.57 uV, against
   8 uV. Most of it is the shot noise of the gate current that the input
-  device's x-side fingers tunnel to their drains and sources.
+  device's x-side fingers tunnel to their drains and sources. On the
+  fast process the noise also exceeds 8 uV from room temperature up; it
+  is met at 0 C.
 * Start-up at fast_hot: after settle falls the bus rises to +67.7 mV and
   stays out of the 50 mV band for the rest of the 1.85 s run.
 * The bus drifts by 81 to 259 mV over 2 s at rest in the transient
