@@ -395,17 +395,17 @@ For a chain of N channels, shift 3N bits, the last channel's first, then
 give one clock with load high. The timing is given below in clock cycles
 of the tester's clock.
 
-=========================================  ===========================
-Event                                      Timing
-=========================================  ===========================
-iso rises after a load that sets test      the load edge
-inj_en rises after a load that sets test   8 cycles after the load
-inj_en falls after a load that clears test the load edge
-iso falls after a load that clears test    8 cycles after the load
-settle falls after rst_n rises             the first rising edge
-Clock after a load that clears test        at least 10 cycles
-Clock period                               at least 50 ns
-=========================================  ===========================
+===========================================  ===========================
+Event                                        Timing
+===========================================  ===========================
+iso rises after a load that sets test        the load edge
+inj_en rises after a load that sets test     8 cycles after the load
+inj_en falls after a load that clears test   the load edge
+iso falls after a load that clears test      8 cycles after the load
+settle falls after rst_n rises               the first rising edge
+Clock after a load that clears test          at least 10 cycles
+Clock period                                 at least 50 ns
+===========================================  ===========================
 
 Reset clears every flop, the shift register and the guard counter
 included, and gives record mode with the bus released. Every output comes
