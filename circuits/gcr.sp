@@ -107,7 +107,7 @@ xpao  do    rh      to   to   sg13_hv_pmos w=400u  l=1u      ; matched to xpas
 xpbo  vbo   vno     to   to   sg13_hv_pmos w=400u  l=1u      ; inverting input
 xlao  do    do      vss  vss  sg13_lv_nmos w=4u    l=20u     ; mirror load
 xlbo  vbo   do      vss  vss  sg13_lv_nmos w=4u    l=20u     ; matched to xlao
-xcup  vdd   vbo     cap_cmim w=12.9u l=12.9u m=1            ; 0.25 pF, takes vbo up with the supply ramp, source off
+xcup  vdd   vbo     cap_cmim w=12.9u l=12.9u m=1            ; 0.25 pF, takes vbo up with the supply ramp, source off; more lowers the stage's pole in start-up, as xcdn
 xcfo  cbo   vno     cap_cmim w=12.9u l=12.9u m=96           ; cf, 24 pF, bottom plate on vno
 xrzo  cbo   vbo     vss  rhigh w=0.5u l=201u b=96            ; rz, 63 MOhm, for the source's lower gm at fast_hot, zero near 105 Hz
 xzo   cbo   settleb vbo  vss  sg13_lv_nmos w=0.3u  l=0.13u   ; shorts rz in normal operation
