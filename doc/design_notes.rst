@@ -1084,18 +1084,18 @@ Two failures then appeared in record mode:
   rests, the offsets were -37.0 and -41.1 mV.
 * With no clamp across rz, pm_ret's record-mode operating points were
   not found: with 3 um bypass switches at fast_hot (vc = 0 V) and at tt
-  (vc = 0.3 V), with 1 um at tt and fast_hot, and with 0.3 um at tt. With
-  the old return and only its clamps removed, the typical point had not
-  converged after 11 minutes when the run was stopped. Each
-  of the other changes alone converged. Thick-oxide diodes of 1/1 um,
-  which conduct under 2 pS at ff and 70 C but only nanoamperes at
-  0.5 V, restored the points at tt and fast_hot but lost the one at
-  slow_cold, and at tt, 70 C that point was still in source stepping
-  after 25 minutes when the run was stopped. lv diodes of 0.3/8 um, which conduct about 5 nS each at ff
-  and 70 C against 86 nS for the old 4/0.5 um, found the points at tt,
-  fast_hot and slow_cold and are built. They cost the source's loop
-  about 9 deg at fast_hot (63.1 in place of 72.5 deg in the hand-run
-  copies).
+  (vc = 0.3 V), with 1 um at tt and fast_hot, and with 0.3 um at tt.
+  With the old return and only its clamps removed, the typical point had
+  not converged after 11 minutes when the run was stopped. Each of the
+  other changes alone converged. Thick-oxide diodes of 1/1 um, which
+  conduct under 2 pS at ff and 70 C but only nanoamperes at 0.5 V,
+  restored the points at tt and fast_hot but lost the one at slow_cold,
+  and at tt, 70 C that point was still in source stepping after 25
+  minutes when the run was stopped. lv diodes of 0.3/8 um, which conduct
+  about 5 nS each at ff and 70 C against 86 nS for the old 4/0.5 um,
+  found the points at tt, fast_hot and slow_cold and are built. They
+  cost the source's loop about 9 deg at fast_hot (63.1 in place of 72.5
+  deg in the hand-run copies).
 
 The CI run of 2026-12-26 03:53 (17 minutes) read pm_ret_settle at 63.1
 to 77.4 deg at the corners and crossings, and the record-mode margin at
